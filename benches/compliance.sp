@@ -1,0 +1,40 @@
+* snorra output change with the drain from 0.4 to 1.5 V at code 15
+.include spice/snorra.spice
+
+* SUPPLY AND DUT
+vsupply vdd 0 {vdd}
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
+vout1 iout1 0 0.9
+vout2 iout2 0 0.9
+vout3 iout3 0 0.9
+vout4 iout4 0 0.9
+ccmp_out cmp_out 0 2f
+
+* CODE 15 THROUGH 1 KOHM DRIVERS
+vhigh code_high 0 {vdd}
+rt0 code_high t0 1k
+rt1 code_high t1 1k
+rt2 code_high t2 1k
+rt3 code_high t3 1k
+rt4 t4 0 1k
+rth th 0 1k
+ren cmp_en 0 1k
+rrst cmp_rst 0 1k
+
+.control
+* Each sweep has 0.9 V as its 11th point, which is the reference.
+setplot const
+let compliance_pct = 0
+foreach output 1 2 3 4
+  dc vout{$output} 0.4 1.5 0.05
+  let current = -i(vout{$output})
+  let change = 100 * (vecmax(current) - vecmin(current)) / current[10]
+  if change gt compliance_pct
+    let const.compliance_pct = change
+  end
+  echo "out{$output}_compliance_pct = $&change"
+  destroy
+end
+echo "compliance_pct = $&compliance_pct"
+.endc
+.end

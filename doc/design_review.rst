@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed twice before any design work, by reading and by hand
+calculation against the PDK's model files. A third pass read the plan and the
+specification for sequences and model forms. Each finding below has its
+failing case, its severity, the fix that the design carries, and the test or
+run that covers it. Rows marked *pending* name a part that is not built yet,
+and the case stands in ``signoff/pending`` until it is.
+
+Findings 1 to 3 came from the first reference, which set its drift with the
+difference of two resistors. The reference is now a PTAT current summed with a
+V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Drift at ff_hot. The start-up leak enters a loop of gain 0.74 and is
+       multiplied by 3.8, so 1 nA at 70 C adds 2.6 to 3.6 % to the
+       reference's own 6.2 % and reaches 10.1 % against 8 %.
+     - serious
+     - Reference without the resistor difference, so the loop gain is near
+       0.3. Leaker below 0.3 nA at 70 C, its leak carried in the drift budget.
+     - ``drift`` and ``startup_leak`` rows at ff_hot
+   * - 2
+     - Trim range at ss_cold. Opposite width corners of generic_po and
+       high_po, amplified 3.3 times by the difference, put the reference at
+       76 %, and code 31 gives 91 nA after mismatch.
+     - serious
+     - Both resistors high_po at one width, so corners track. Base raised to
+       36.5 units plus the half unit.
+     - ``main_corners`` and ``trim_accuracy`` at ss_cold; crossing runs
+       (*pending*)
+   * - 3
+     - Mismatch and line of the reference. The difference multiplies a
+       branch mismatch d by 2.8, so sigma(I_ref) is 2.85 %, and holding the
+       line needs an Early voltage of 160 V.
+     - serious
+     - Without the difference the factor is 1/ln 8 = 0.48.
+     - ``line`` at every corner; ``trim_accuracy`` samples; ``is_na`` printed
+       by the ``mismatch`` bench
+   * - 4
+     - First decision of the search. Blank fuses give 71 nA against 100 nA,
+       so the pad runs to the tester's clamp before start, the first reset
+       half period cannot pull it back, and the MSB is kept whatever the
+       current.
+     - serious
+     - One reset-only clock before the first decision. The first inverter
+       sinks or sources at least 100 nA in reset.
+     - ``trim`` bench, tester on from t = 0 and start 200 us later
+   * - 5
+     - Long devices. Matching asks for L of 35 to 61 um, and no nfet_01v8 or
+       pfet_01v8 bin is longer than 20.2 um, so ngspice stops with no model.
+     - serious
+     - Series stacks of instances with L of 20 um or less.
+     - every bench; ``tests/test_netlists.py``
+   * - 6
+     - Typical lands between codes 15 and 16, so the MSB trial is an exact tie.
+     - minor
+     - Base plus half unit is 37 units, so typical is code 15.
+     - ``main_tt``
+   * - 7
+     - Trimmed-error budget. Half an LSB scales with I_S, the comparator must
+       reach 0.5 nA, and the 15 to 16 carry adds DNL.
+     - minor
+     - Budget recomputed. Comparator target 0.5 nA. DAC unit sized for
+       0.3 LSB at the carry at 3 sigma.
+     - ``trim_accuracy``, ``search`` and ``comparator`` rows; ``dnl_lsb``
+       printed by the ``drift`` bench
+   * - 8
+     - CI time. The first estimate counted only the 33 trim runs.
+     - minor
+     - All runs counted. The first ss_cold trim run was timed before the
+       rest of CI was built.
+     - wall time printed by ``.ci/run``; the note "Trim run time at ss_cold"
+   * - 9
+     - Failed trim looks valid. With no tester current the search returns
+       00000, and with the comparator stuck high 11111, both with done high.
+     - minor
+     - Code 0 must read high and code 31 low before the trials, else fail
+       rises.
+     - ``tests/test_trim_bench.py`` (no tester current); the logic tests
+   * - 10
+     - Start-up with the CTAT compensation. At ss_cold MN3 gets 8 nA, so above
+       about 1.2 pF the start-up row fails.
+     - minor
+     - Compensation of 0.2 to 0.5 pF.
+     - ``startup_time`` at ss_cold; ``ctat_loop``
+   * - 11
+     - Line through MN5, whose drain follows vdd and carries half of I_S.
+     - minor
+     - MN5 cascoded to MN1's drain voltage.
+     - ``line`` at every corner
+   * - 12
+     - Spread arithmetic added part-relative percentages. The real edges are
+       82 % and 125 %, set by the crossings.
+     - minor
+     - Budget written against the crossings, which must trim.
+     - crossing runs (*pending*)
+   * - 13
+     - Code pins after done. A blank part ends its search at code 17. If done
+       counts as outside trim the pins return to the fuses (0), and the tester
+       programs 0. If the result is held for ever, a wrongly programmed fuse
+       still reads 17 and passes.
+     - serious
+     - The result is held only while start stays high. When start falls, done
+       and fail clear and the code follows the fuses again. The trim bench
+       drops start before it sweeps the fuse codes.
+     - ``trim`` bench; the logic tests
+   * - 14
+     - Model of the output admittance. The planned form g(1 - s/z)/(1 + s/p)
+       puts the admittance zero in the right half plane, which gives a
+       negative capacitance (-j12.6 nS at 100 kHz for 0.45 nS and 20 fF), so
+       a modelled filter stage can ring when the real one does not.
+     - serious
+     - The admittance zero stays in the left half plane, and real and
+       imaginary parts are fitted together. The supply feedthrough zero may
+       take either sign. The fit is tested on a known RC admittance with its
+       phase.
+     - ``model`` row (*pending*: the model is not built)

@@ -1,0 +1,22 @@
+# trim_search: false results of the reset test
+
+## Seen
+
+The first run of the self-checking testbench reported 410 unknown outputs,
+although every value it printed was a plain 0 or 1, and it found code 0 in
+reset where fuse was 10110.
+
+## Cause
+
+Icarus 13 returns 1 from `$isunknown` of a concatenation even when every
+bit is known. Separately, the testbench declared rst_n as 0 from time zero,
+so the asynchronous reset saw no falling edge and the flops stayed unknown.
+
+## Fix
+
+The testbench tests for unknowns with a reduction XOR compared against x
+(`(^outputs) === 1'bx`). rst_n starts unknown and falls 1 us later, as a
+real reset does after power-up. With those two changes the testbench
+passes, and copies of the RTL edited to keep a bit on a low decision, to
+invert the high check, to release the reset early in the reset-only step or
+to ignore start falling each give failures.
