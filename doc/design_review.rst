@@ -1,12 +1,19 @@
 Design review
 =============
 
-The plan was reviewed twice before any design work, by reading and by hand
-calculation against the PDK's model files. A third pass read the plan and the
-specification for sequences and model forms. Each finding below has its
-failing case, its severity, the fix that the design carries, and the test or
-run that covers it. Rows marked *pending* name a part that is not built yet,
-and the case stands in ``signoff/pending`` until it is.
+Findings 1 to 12 are those of "Snorra design review", made on the plan by
+reading and hand calculation against the kit's model files. Findings 13 and 14
+are from a second review of the plan and the specification, by reading, for
+sequences and model forms. The figures in the failing cases are those hand
+calculations, not simulation results of this design. Each finding below has
+its failing case, its severity, the fix that the design carries, and the test
+or run that covers it. The rows and tests named under "Covered by" were run
+in ``.ci/run`` on a fresh clone on 2026-12-25: pytest (43 passed) and the
+whole ``signoff run signoff/snorra.toml``, on the schematic (no layout is
+drawn). Every row named there was met, except those marked *pending*, which
+are not built yet. The I_S spread that the ``mismatch`` bench prints, named
+under finding 3, was 2.0 % in that run, against 1 % for the own stretch row
+``is_sigma``; it gates nothing and stands in ``signoff/pending``.
 
 Findings 1 to 3 came from the first reference, which set its drift with the
 difference of two resistors. The reference is now a PTAT current summed with a

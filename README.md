@@ -25,15 +25,16 @@ the sum into a master branch, and four self-cascode outputs copy it.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from one
-whole `signoff run signoff/snorra.toml` made on 2026-12-25 over the three
-corners of the locked limits. The verdict of that run was SIGNOFF OPEN: every
+All figures below come from the schematic (no layout is drawn yet, and the
+model is not written), from the whole `signoff run signoff/snorra.toml` that
+`.ci/run` made on a fresh clone of main on 2026-12-25, over the three corners
+of the locked limits. The verdict of that run was SIGNOFF OPEN: every
 transistor row was met, and the rows in `signoff/pending` are not built yet.
 
 | row | specification | result | worst at |
 |---|---|---|---|
 | main_tt: output error after trim, typical | at most 4 % | 0.53 % (code 15) | tt |
-| main_corners: output error after trim | at most 4 % | 0.82 % | ff_hot |
+| main_corners: output error after trim | at most 4 % | 0.81 % | ff_hot |
 | trim_accuracy: 27 C, 10 mismatch samples a corner | at most 4 % | 1.90 % | ff_hot, sample 2 |
 | search: searched against best code | at most 1 LSB | 0 LSB | every corner |
 | comparator: resolved step | at most 1 nA | 0.25 nA (smallest step tried) | every corner |
@@ -51,9 +52,9 @@ transistor row was met, and the rows in `signoff/pending` are not built yet.
 | is_sigma (own stretch row): sigma/mean of I_S before trim | 1 % | 2.0 % (missed, gates nothing) | tt |
 | model, logic_bench, logic_reset, flow rows | see the specification | not built | |
 
-Trimmed codes at the three corners were 15 (tt), 20 (ss_cold) and 10
-(ff_hot), each equal to the best code of the sweep. The trim bench runs the
-search as a transient with the RTL co-simulated in Icarus, then sweeps all 32
+In the same run, the trimmed codes at the three corners were 15 (tt), 20
+(ss_cold) and 10 (ff_hot), each equal to the best code of the sweep. The trim
+bench runs the search as a transient with the RTL co-simulated in Icarus, then sweeps all 32
 fuse codes in the same ngspice run, so both see one mismatch draw.
 
 ## Use

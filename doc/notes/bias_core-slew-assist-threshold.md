@@ -17,3 +17,5 @@ was 8, so output 1 was 10.2 % low.
   puts k at 1.99 V. The ten ff samples at 27 C then trimmed within 1.9 %, and
   the start-up rows still pass (t95 of 81 us at ss_cold), both from
   `signoff sim` runs of the trim and startup benches.
+
+Runs: all figures are from the schematic. The first figures come from an earlier whole `signoff run` of the same configuration, the fix from `signoff sim` runs of the trim and startup benches and an operating point of that sample in a deck outside the repository (not committed). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, trim_accuracy read 1.90 % worst (ff_hot, sample 2) and startup_time 81.5 us at ss_cold.

@@ -9,7 +9,7 @@ The cause is the DAC. Its summing diode and units put tens of pF of PMOS gate
 on vbs, and only I_S (about 100 nA) discharges it. The PTAT share also waits
 for d3, because the MN5 cascode takes its gate from there.
 
-We added a slew assist to the core. A copy of one DAC unit on vbs (I_S/52)
+The core now has a slew assist. A copy of one DAC unit on vbs (I_S/52)
 is compared with a 1 nA copy of I_P at node k. While vbs is still high the
 copy loses, k is low, and an NMOS drain (MNB, driven through a small
 inverter) pulls vbs down. Near half the final I_S the copy wins and MNB is
@@ -26,3 +26,5 @@ circuit, and the start-up bench now integrates with Gear.
 | tt | 256 us | 92 us |
 | ss_cold | not run | 113 us |
 | ff_hot | not run | 72 us |
+
+Runs: all figures are from the schematic, through `signoff sim signoff/snorra.toml startup` at each corner. The "after" column was made before the assist's threshold was lowered (see the note on the slew assist threshold). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, t95 read 63.5 us at tt, 81.5 us at ss_cold and 49.8 us at ff_hot.

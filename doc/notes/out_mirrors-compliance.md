@@ -14,3 +14,5 @@ Block-level figures at ff_hot, bottom 3/48 in every case:
 | 2 x 8/8 | 8 | 0.51 % |
 | 4 x 8/4 | 8 | 0.40 % |
 | 12/8 | 24 | 0.29 % |
+
+Runs: all figures are from the schematic. The block-level table comes from ngspice decks written for this study in a scratch folder outside the repository (not committed). The whole-circuit figures come from `signoff sim signoff/snorra.toml compliance` at each corner. In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, the `compliance` row read 0.42 % at tt, 0.43 % at ss_cold and 0.40 % at ff_hot.

@@ -1,6 +1,6 @@
 # Trim run time at ss_cold
 
-We timed one trim run at ss_cold (ss, 1.6 V, 0 C, res and cap high) before the
+One trim run at ss_cold was timed (ss, 1.6 V, 0 C, res and cap high) before the
 rest of CI was built, because the trim bench is the longest bench and
 trim_accuracy alone takes 30 of its runs.
 
@@ -13,3 +13,5 @@ trim_accuracy alone takes 30 of its runs.
 With 33 trim runs on 8 cores that is under 3 minutes of the CI run, well inside
 the 30-minute aim. The comparator was still being sized at the time, so the
 code it returned is not a result.
+
+The whole `.ci/run` on a fresh clone, 2026-12-25, took 381 s of wall time on 8 cores.

@@ -19,3 +19,5 @@ first deck ran the search as a transient and then swept the 32 codes with
   99.474 nA in the sweep and 99.478 nA from an operating point with the code pins
   held by sources (one deck in a scratch folder, the same cells and header).
   The 40 us steps are therefore settled to well under 0.01 %.
+
+Runs: all figures are from the schematic. In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, fuse_follow read 0 at every corner.

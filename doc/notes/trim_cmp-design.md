@@ -70,3 +70,5 @@ ss_cold and 300 nA at ff_hot.
 0.25 nA is the smallest step of the bench's ladder, so the whole-circuit
 figure is a bound. Five mismatch samples at tt also gave 0.25 nA, and so did
 ff_hot at 1.6 V (rest voltage 0.558 V) and ss_cold at 2.0 V (0.654 V).
+
+Runs: all figures are from the schematic. The block-level figures come from ngspice decks written for this study in a scratch folder outside the repository (not committed). The whole-circuit figures come from `signoff sim signoff/snorra.toml cmp` at each corner and from separate whole-circuit transients in a scratch folder (not committed). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, the `comparator` row read 0.25 nA at every corner.

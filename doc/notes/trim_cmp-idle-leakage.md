@@ -19,3 +19,5 @@ Every logic and switch pfet is now drawn at L = 0.5 um. The idle current is
 17 pA at tt, 14 pA at ss and 0 C, and 32 pA at ff and 70 C (block level,
 vbp from a 100 nA diode stand-in). Nfets stay at L = 0.15 um, because
 their leakage there is a few picoamps.
+
+Runs: all figures are from the schematic, from block-level ngspice decks written for this study in a scratch folder outside the repository (not committed). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, idd (comparator off) read 452 nA at tt.

@@ -19,3 +19,5 @@ The mirrors are now sized from simulated ratios, not from W/L. W = 0.42,
 L = 8 carries 1.07 to 1.19 times the diode current and W = 0.42, L = 4
 carries 2.2 to 2.3 times, over tt, ss at 0 C and ff at 70 C. Both keep the
 gate area on vbp under 10 um^2.
+
+Runs: all figures are from the schematic, from block-level ngspice decks written for this study in a scratch folder outside the repository (not committed).

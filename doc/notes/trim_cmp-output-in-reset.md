@@ -21,3 +21,5 @@ nfet. The buffer now averages 0.1 to 1 nA over a clock period, and the
 comparator's own average is 310 nA at tt, 150 nA at ss_cold and 300 nA at
 ff_hot. The decision itself is unchanged, because it is read at the end of
 the integrate half.
+
+Runs: all figures are from the schematic, from whole-circuit transients with the comparator enabled; no committed bench prints them.

@@ -20,3 +20,5 @@ real reset does after power-up. With those two changes the testbench
 passes, and copies of the RTL edited to keep a bit on a low decision, to
 invert the high check, to release the reset early in the reset-only step or
 to ignore start falling each give failures.
+
+Runs: Icarus Verilog runs of `tests/cases/trim_search_tb.sv`; the edited copies of the RTL are not committed. In the `.ci/run` of 2026-12-25, the testbench passed under pytest.

@@ -105,3 +105,5 @@ of the clock turns into an unknown output. It checks the reset waveform and
 th and cmp_en in every step, the result, fail and the hold, the return to
 fuse when start falls, an aborted search, and every output for unknowns at
 each clock edge from reset on.
+
+Runs: the code figures of the co-simulation come from a co-simulation deck with a threshold stand-in for the comparator, in a scratch folder (not committed); they are figures of the logic against that stand-in, not of the schematic.
