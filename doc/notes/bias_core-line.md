@@ -12,7 +12,7 @@ turns that ratio error into about half as much error in I_P. The long PMOS
 mirror was not the cause (0.1 % over the same swing). A drain cascode on MN2
 has no room at ss_cold, where vbp sits near 0.4 V.
 
-MN1, MN2 and MN5 are now self-cascodes, with a w = 16, l = 0.5 top over each
+We made MN1, MN2 and MN5 self-cascodes, with a w = 16, l = 0.5 top over each
 bottom unit on the same gate. The bottom drains now sit a few U_T above their
 sources whatever vdd does. I_S now moves 0.26 % from 1.6 to 2.0 V at typical,
 and the drift stayed under 0.3 %.

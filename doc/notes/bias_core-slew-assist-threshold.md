@@ -12,7 +12,7 @@ was 8, so output 1 was 10.2 % low.
 - Cause: the slew assist compared the DAC unit copy (1.9 nA) with a 1 nA copy
   of I_P. In this sample node k rested near 0.8 V instead of at vdd, and the
   small disturbance of a trim step turned the assist on.
-- Fix: the threshold copy is now eight series devices, about 0.25 nA, so the
+- Fix: we made the threshold copy eight series devices, about 0.25 nA, so the
   unit copy wins by roughly eight times. An operating point of the same sample
   puts k at 1.99 V. The ten ff samples at 27 C then trimmed within 1.9 %, and
   the start-up rows still pass (t95 of 81 us at ss_cold), both from

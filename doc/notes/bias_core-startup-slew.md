@@ -9,17 +9,17 @@ The cause is the DAC. Its summing diode and units put tens of pF of PMOS gate
 on vbs, and only I_S (about 100 nA) discharges it. The PTAT share also waits
 for d3, because the MN5 cascode takes its gate from there.
 
-The core now has a slew assist. A copy of one DAC unit on vbs (I_S/52)
+We gave the core a slew assist. A copy of one DAC unit on vbs (I_S/52)
 is compared with a 1 nA copy of I_P at node k. While vbs is still high the
 copy loses, k is low, and an NMOS drain (MNB, driven through a small
 inverter) pulls vbs down. Near half the final I_S the copy wins and MNB is
 held at V_GS = 0, so it takes no part in the settled circuit. A first
 version with a PMOS drain from vbs gave 181 us at ss_cold, because its V_SG
-ran out as vbs neared its final value, so the drain was changed to NMOS.
+ran out as vbs neared its final value, so we changed the drain to NMOS.
 
 The bench also showed false crossings near the end of the run at ss_cold.
 They came from trapezoidal ringing on the output currents, not from the
-circuit, and the start-up bench now integrates with Gear.
+circuit, and we switched the start-up bench to Gear integration.
 
 | corner | t95 before | t95 after |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Trim run time at ss_cold
 
-One trim run at ss_cold was timed (ss, 1.6 V, 0 C, res and cap high) before the
+We timed one trim run at ss_cold (ss, 1.6 V, 0 C, res and cap high) before the
 rest of CI was built, because the trim bench is the longest bench and
 trim_accuracy alone takes 30 of its runs.
 

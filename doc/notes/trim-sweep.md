@@ -10,7 +10,7 @@ first deck ran the search as a transient and then swept the 32 codes with
   outputs at zero.
 - Cause: ngspice's Icarus shim starts the VVP engine once for each process, and
   `reset` rebuilds the circuit around a finished engine.
-- Fix: the sweep continues the same transient. Start falls 350 us after done,
+- Fix: we let the sweep continue the same transient. Start falls 350 us after done,
   the tester switches from forcing 100 nA to holding the pad at 0.9 V, and the
   fuse pins step through codes 0 to 31, 40 us each. Each output is averaged over
   the last 10 us of its step. The code pins are read in every step, and the own

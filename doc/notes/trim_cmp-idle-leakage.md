@@ -15,7 +15,7 @@ its gate at vdd and 2 V across it. A minimum-length pfet_01v8 leaks about
 
 ## Fix
 
-Every logic and switch pfet is now drawn at L = 0.5 um. The idle current is
+We drew every logic and switch pfet at L = 0.5 um. The idle current is
 17 pA at tt, 14 pA at ss and 0 C, and 32 pA at ff and 70 C (block level,
 vbp from a 100 nA diode stand-in). Nfets stay at L = 0.15 um, because
 their leakage there is a few picoamps.

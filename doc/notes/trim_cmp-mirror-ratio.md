@@ -15,7 +15,7 @@ W = 0.42 um the current per square is 2.2 times the diode's at L = 4 and
 
 ## Fix
 
-The mirrors are now sized from simulated ratios, not from W/L. W = 0.42,
+We now size the mirrors from simulated ratios, not from W/L. W = 0.42,
 L = 8 carries 1.07 to 1.19 times the diode current and W = 0.42, L = 4
 carries 2.2 to 2.3 times, over tt, ss at 0 C and ff at 70 C. Both keep the
 gate area on vbp under 10 um^2.

@@ -15,7 +15,7 @@ reset half of every clock, and the buffer conducted from rail to rail.
 
 ## Fix
 
-The second inverter is cut off and its output pulled to vss while the gated
+We cut off the second inverter and pull its output to vss while the gated
 reset (rst and en) is high, with one more series pfet and one more pull-down
 nfet. The buffer now averages 0.1 to 1 nA over a clock period, and the
 comparator's own average is 310 nA at tt, 150 nA at ss_cold and 300 nA at

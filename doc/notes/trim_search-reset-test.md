@@ -14,7 +14,7 @@ so the asynchronous reset saw no falling edge and the flops stayed unknown.
 
 ## Fix
 
-The testbench tests for unknowns with a reduction XOR compared against x
+We changed the testbench to test for unknowns with a reduction XOR compared against x
 (`(^outputs) === 1'bx`). rst_n starts unknown and falls 1 us later, as a
 real reset does after power-up. With those two changes the testbench
 passes, and copies of the RTL edited to keep a bit on a low decision, to
