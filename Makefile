@@ -3,29 +3,66 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/trim_cosim.sv rtl/trim_search.sv
 
-.PHONY: all test pytest signoff trim clean
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := out_mirrors
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+PNGS := $(LAYOUTS:%=doc/%.png)
 
-all: build/rtl/trim_cosim.vvp
+.PHONY: all deps layout pngs test pytest signoff trim ramps crossings clean
+
+all: build/rtl/trim_cosim.vvp layout
 
 build/rtl/trim_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# PYTHON PACKAGES
+# The measurement code and the tests import these, so every entry point that
+# runs Python installs them first.
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
+
+# LAYOUT
+# Each script draws its block in build/gds and writes the GDS there, so no
+# .mag file lands in the source tree.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(dir $@)$*.log; echo "no GDS written for $*"; exit 1; }
+
+# Committed pictures of the drawn blocks, made from the built GDS
+pngs: $(PNGS)
+
+doc/%.png: build/gds/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # TESTS
 test: pytest signoff
 
-pytest: all
+pytest: all deps
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all deps
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # WHOLE-CIRCUIT TRIM AT TYPICAL
-trim: all
+trim: all deps
 	$(SIGNOFF) sim signoff/snorra.toml trim --corner tt --samples 0 --out build/signoff/trim
+
+# RECORDED SWEEPS OUTSIDE CI
+ramps: all deps
+	python3 -m snorra.ramps
+
+crossings: all deps
+	python3 -m snorra.crossings
 
 clean:
 	rm -rf build spec

@@ -6,15 +6,6 @@ xout1 vss imaster iout1 out_mirrors_branch
 xout2 vss imaster iout2 out_mirrors_branch
 xout3 vss imaster iout3 out_mirrors_branch
 xout4 vss imaster iout4 out_mirrors_branch
-
-* WIRE-LOAD ESTIMATES
-* Plain capacitors for the routing inside the block, at 0.1 fF/um of metal
-* over the planned run length. They go once the block is drawn.
-cw_gate imaster vss 30f
-cw_out1 iout1 vss 15f
-cw_out2 iout2 vss 15f
-cw_out3 iout3 vss 15f
-cw_out4 iout4 vss 15f
 .ends out_mirrors
 
 * SELF-CASCODE BRANCH
