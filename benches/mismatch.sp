@@ -32,25 +32,28 @@ let dev3_pct = 100 * (i(vout3) / average - 1)
 let dev4_pct = 100 * (i(vout4) / average - 1)
 
 * SUMMING CURRENT
-* I_S is read as the sum of the drain currents of the 52 diode units, because
-* no ammeter may sit inside the macro.
-let summing = 0
-foreach group 1 2 3
-  foreach quad 1 2 3 4
-    foreach unit 1 2 3 4
-      let summing = summing + @m.xdut.xdac.xmps{$group}.xq{$quad}.xu{$unit}.xmb.msky130_fd_pr__pfet_01v8[id]
-    end
-  end
-end
-foreach unit 1 2 3 4
-  let summing = summing + @m.xdut.xdac.xmps4.xu{$unit}.xmb.msky130_fd_pr__pfet_01v8[id]
-end
+* I_S is read in the core as the three drain currents that the summing diode
+* feeds on vbs (MN4, the MN5 cascode and the slew assist), because no ammeter
+* may sit inside the macro and the DAC's devices are renamed when it is
+* extracted.
+let summing = @m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id]
+let summing = summing + @m.xdut.xcore.xmn5c.msky130_fd_pr__nfet_01v8[id]
+let summing = summing + @m.xdut.xcore.xmnb.msky130_fd_pr__nfet_01v8[id]
 let is_na = abs(summing) * 1e9
+
+* RELEASE MARGIN
+* The released copy runs in triode, so its saturated current is taken as its
+* share of MP2's current: half, being MP2 at half the width. release_ratio
+* divides that by the threshold current.
+let core_pmos = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id]
+let threshold = @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id]
+let release_ratio = 0.5 * abs(core_pmos) / abs(threshold)
 
 echo "dev1_pct = $&dev1_pct"
 echo "dev2_pct = $&dev2_pct"
 echo "dev3_pct = $&dev3_pct"
 echo "dev4_pct = $&dev4_pct"
 echo "is_na = $&is_na"
+echo "release_ratio = $&release_ratio"
 .endc
 .end

@@ -1,13 +1,17 @@
 * snorra start-up from a dead supply at code 15
 .include spice/snorra.spice
+.param ramp = 10u
 
 * SUPPLY RAMP AND DUT
-vsupply vdd 0 pwl(0 0 10u {vdd})
+* The output drains follow the supply to 0.9 V, as a load on the same rail
+* would. Held at 0.9 V from t = 0, they forward-bias the DAC's drain junctions
+* into the unpowered vdd and put microamps into the peak.
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
-vout1 iout1 0 0.9
-vout2 iout2 0 0.9
-vout3 iout3 0 0.9
-vout4 iout4 0 0.9
+vout1 iout1 0 pwl(0 0 {ramp} 0.9)
+vout2 iout2 0 pwl(0 0 {ramp} 0.9)
+vout3 iout3 0 pwl(0 0 {ramp} 0.9)
+vout4 iout4 0 pwl(0 0 {ramp} 0.9)
 ccmp_out cmp_out 0 2f
 
 * CODE 15 THROUGH 1 KOHM DRIVERS
@@ -24,23 +28,34 @@ rrst cmp_rst 0 1k
 * Gear integration, because trapezoidal rule rings on the output currents
 * in the settled state and puts false crossings into the 95 % search.
 .option method=gear
+.csparam ramp_time = {ramp}
 
-.save all @m.xdut.xstart.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xmpu.msky130_fd_pr__pfet_01v8[id]
+.save i(vout1) i(vout2) i(vout3) i(vout4)
+.save @m.xdut.xstart.xml.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id]
 
 .control
-tran 0.1u 400u uic
+* Run 400 us past the ramp's end in 4000 print steps, so the step follows
+* the run length at every ramp.
+let stop_time = ramp_time + 400u
+let print_step = stop_time / 4000
+let end_time = stop_time - 1u
+tran $&print_step $&stop_time uic
 
 * FINAL CURRENTS
 let out1 = -i(vout1)
 let out2 = -i(vout2)
 let out3 = -i(vout3)
 let out4 = -i(vout4)
-meas tran final1 find out1 at=399u
-meas tran final2 find out2 at=399u
-meas tran final3 find out3 at=399u
-meas tran final4 find out4 at=399u
+meas tran final1 find out1 at=$&end_time
+meas tran final2 find out2 at=$&end_time
+meas tran final3 find out3 at=$&end_time
+meas tran final4 find out4 at=$&end_time
 
-* TIME TO 95 PERCENT
+* TIME TO 95 PERCENT, FROM THE RAMP'S END
+* A slow ramp can bring the outputs within 95 % before it ends. Such a run
+* counts as zero, not as a negative time.
 let level1 = 0.95 * final1
 let level2 = 0.95 * final2
 let level3 = 0.95 * final3
@@ -51,19 +66,42 @@ meas tran rise3 when out3 = level3 cross=last
 meas tran rise4 when out4 = level4 cross=last
 let slow12 = rise1 * (rise1 ge rise2) + rise2 * (rise2 gt rise1)
 let slow34 = rise3 * (rise3 ge rise4) + rise4 * (rise4 gt rise3)
-let t95_us = 1e6 * (slow12 * (slow12 ge slow34) + slow34 * (slow34 gt slow12))
+let slowest = slow12 * (slow12 ge slow34) + slow34 * (slow34 gt slow12)
+let late = slowest - ramp_time
+let t95_us = 1e6 * abs(late) * (late gt 0)
 let low12 = final1 * (final1 le final2) + final2 * (final2 lt final1)
 let low34 = final3 * (final3 le final4) + final4 * (final4 lt final3)
 let final_na = 1e9 * (low12 * (low12 le low34) + low34 * (low34 lt low12))
 
+* PEAK OVER FINAL, WORST OUTPUT
+meas tran peak1 max out1
+meas tran peak2 max out2
+meas tran peak3 max out3
+meas tran peak4 max out4
+let ratio1 = peak1 / final1
+let ratio2 = peak2 / final2
+let ratio3 = peak3 / final3
+let ratio4 = peak4 / final4
+let worst12 = ratio1 * (ratio1 ge ratio2) + ratio2 * (ratio2 gt ratio1)
+let worst34 = ratio3 * (ratio3 ge ratio4) + ratio4 * (ratio4 gt ratio3)
+let peak_ratio = worst12 * (worst12 ge worst34) + worst34 * (worst34 gt worst12)
+
 * LEAKER CURRENT INTO THE RUNNING REFERENCE
-* Channel current of the leaker plus that of its pull-up, which also draws from vbp.
-meas tran leak_switch find @m.xdut.xstart.xms.msky130_fd_pr__nfet_01v8[id] at=399u
-meas tran leak_sense find @m.xdut.xstart.xmpu.msky130_fd_pr__pfet_01v8[id] at=399u
-let leak_na = 1e9 * (abs(leak_switch) + abs(leak_sense))
+meas tran leak_switch find @m.xdut.xstart.xml.msky130_fd_pr__pfet_01v8[id] at=$&end_time
+let leak_na = 1e9 * abs(leak_switch)
+
+* RELEASE MARGIN
+* The released copy runs in triode, so its saturated current is taken as its
+* share of MP2's current: half, being MP2 at half the width. release_ratio
+* divides that by the threshold current, both in the running state.
+meas tran core_pmos find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&end_time
+meas tran threshold find @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id] at=$&end_time
+let release_ratio = 0.5 * abs(core_pmos) / abs(threshold)
 
 echo "t95_us = $&t95_us"
 echo "final_na = $&final_na"
 echo "leak_na = $&leak_na"
+echo "peak_ratio = $&peak_ratio"
+echo "release_ratio = $&release_ratio"
 .endc
 .end

@@ -140,29 +140,32 @@ xmn5t d5 vbn n5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 xmn5c vbs d3 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLEW ASSIST ON VBS
-* The DAC hangs tens of pF of gate on vbs, and I_S alone needs over 200 us
-* to pull it from vdd after power-up. While a 1/52 copy of I_S (the DAC unit
-* on vbs) is weaker than a copy of I_P of about 0.25 nA, node k sits low, j is
-* high and MNB drains vbs. Once the copy is about an eighth of its final value
-* it wins, k rises to vdd, and MNB is held at V_GS = 0. An NMOS drain is used
-* because a PMOS drain runs out of V_SG as vbs nears its final value at
-* ss_cold.
-* The threshold must sit well below the unit's 1.9 nA. With a 1 nA threshold,
-* k rested near 0.8 V in a mismatch sample at ff and 27 C, and a trim step
-* tipped the assist on and dumped vbs.
+* The DAC hangs tens of pF of gate on vbs, and I_S alone needs over 200 us to
+* pull it from vdd after power-up. MNB adds a pull of G (I_T - I_U), where I_U
+* is one DAC unit's copy of I_S (1.9 nA at the end) and I_T a copy of I_P near
+* 0.7 nA. It is proportional and has no trip point, so nothing rests at
+* mid-rail. It is bounded by G I_T and zero while the reference is dead. It
+* fades out with a few tens of millivolts of vbs still to go, which I_S
+* settles alone, so vbs is never driven past its final value.
+* Unit copy I_U, as one DAC unit
 xmpkb pk vbs vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpkt k vbs pk vdd sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnka k vbn nk1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkb nk1 vbn nk2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkc nk2 vbn nk3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkd nk3 vbn nk4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnke nk4 vbn nk5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkf nk5 vbn nk6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkg nk6 vbn nk7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnkh nk7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmpj j k vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnj j k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnb vbs j vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpkt au vbs pk vdd sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnu au au vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnm ak au vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Copy I_T: 1/160 of MN1's bottom W/L, so it stays well under I_U at every
+* corner and temperature, else MNB would stay on and shift I_S
+xmti at vbn nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmti2 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpt at at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpm ak at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* I_T - I_U into a w/l = 0.5/40 diode, which MNB copies several hundred
+* times (0.4 to 0.8 uA at most over the corners, from simulation). Once I_U
+* wins, xmnm holds ak within 30 mV of vss and MNB is off.
+xmnk ak ak nk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnk2 nk ak vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* l = 0.5 keeps the gate on ak near 75 fF, so MNB fades within a few us of
+* I_U passing I_T
+xmnb vbs ak vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * WIRE-LOAD ESTIMATES
 * Plain capacitors for the routing inside the block, at 0.1 fF/um of metal

@@ -1,15 +1,50 @@
+* LEAKER BOUND
+* Eight l = 20 devices with the gate on vss. This gives 90 to 170 nA over the
+* corners and 1.6 to 2.0 V, enough to have the loop running about 30 us after
+* a 10 us ramp at ss_cold.
+.subckt startup_pstack8 d g s b
+xm1 n1 g s b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm2 n2 g n1 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm3 n3 g n2 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm4 n4 g n3 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm5 n5 g n4 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm6 n6 g n5 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm7 n7 g n6 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm8 d g n7 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends startup_pstack8
+
 .subckt startup vdd vss vbp vbn
 
 * LEAKER
-* Source on vbn, so the running reference holds it at V_GS = st - vbn,
-* near -0.4 V, and its leak stays far below a picoamp at 70 C.
-xms vbp st vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* It sources into vbn and never draws from vbp, so the core's PMOS diode, and
+* the copy of it below, carry only MN2's current while the leaker is engaged.
+* l = 2 on the switch keeps the released leak in the femtoamps at 70 C.
+xml ls rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmlb vbn vss ls vdd startup_pstack8
 
-* SENSE
-* The pull-up runs from vbp, not vdd. In the dead state vbp floats near
-* vdd - 0.6 V with vbn at ground, so it turns the leaker on. Running, its
-* V_SG is vbp - vbn, below 0.6 V at every corner, and the pull-down wins.
-xmpu st vbn vbp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmpd st vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RELEASE DECISION
+* The copy is half of MP2 (same length, half the width) and pulls k up. The
+* threshold is a copy of MN1 at about 1/32 of its current and pulls k down.
+* MN1 carries the leaker's current too, so the engaged leaker raises the
+* threshold and k trips once MN2 carries about 1/16 of the leaker's current.
+* Running, the copy could carry about 16 times the threshold, and the branch
+* draws only the threshold current (2 to 4 nA).
+xmca c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcb k vbp c1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnt k vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 50 fF holds k low against coupling from vdd during a 1 us ramp
+xck k vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* LATCH
+* Once k trips, eng falls and xmk holds k at vdd, so rel stays at vdd and the
+* leaker stays off whatever the copy does later.
+xmia eng k vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmib eng k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmra rel eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmrb rel eng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmk k eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* WIRE-LOAD ESTIMATES
+cw_k k vss 5f
+cw_rel rel vss 5f
 .ends startup

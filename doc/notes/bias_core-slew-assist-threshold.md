@@ -19,3 +19,5 @@ was 8, so output 1 was 10.2 % low.
   `signoff sim` runs of the trim and startup benches.
 
 Runs: all figures are from the schematic. The first figures come from an earlier whole `signoff run` of the same configuration, the fix from `signoff sim` runs of the trim and startup benches and an operating point of that sample in a deck outside the repository (not committed). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, trim_accuracy read 1.90 % worst (ff_hot, sample 2) and startup_time 81.5 us at ss_cold.
+
+We later replaced this assist with a proportional one that has no trip point (see "bias_core: bounded, proportional slew assist on vbs"), because its threshold still rested on sub-picoamp leakage at start-up.

@@ -28,3 +28,5 @@ circuit, and we switched the start-up bench to Gear integration.
 | ff_hot | not run | 72 us |
 
 Runs: all figures are from the schematic, through `signoff sim signoff/snorra.toml startup` at each corner. The "after" column was made before the assist's threshold was lowered (see the note on the slew assist threshold). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, t95 read 63.5 us at tt, 81.5 us at ss_cold and 49.8 us at ff_hot.
+
+We later replaced this assist with a proportional one that has no trip point (see "bias_core: bounded, proportional slew assist on vbs"). The start-up bench now times t95 from the end of the ramp.

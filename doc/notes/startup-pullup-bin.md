@@ -9,3 +9,5 @@ clean at tt, ss and ff. The start-up still begins from a dead supply at every
 corner, and the pull-up passes about 15 fA at ff_hot once the reference runs.
 
 Runs: the fatal model check came from `signoff sim signoff/snorra.toml startup --corner ss_cold` on the schematic; the 15 fA figure is from a block-level operating point in a scratch folder (not committed). In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, the startup bench ran at all three corners, and startup_leak read 1.5e-5 nA worst (ff_hot, 70 C).
+
+We later replaced this start-up with a latched release on the loop's own current, so this pull-up is gone (see "startup: release decided on the loop's own current").
