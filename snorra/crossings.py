@@ -52,13 +52,17 @@ def run(config, bench, corner):
 
 
 def report(config, bench, block, corner, code, lines):
-    """Markdown lines of one run: signoff's own row lines, or why there are none."""
+    """Markdown lines of one run: signoff's own row lines, or its figures, or why there are none."""
     rows = [line for line in lines if line.startswith("row ")]
+    figures = [line for line in lines if line.startswith(f"{bench} {corner}:")]
     head = f"- `{bench}` ({block}, {config})"
-    if code != 0 or not rows:
-        last = lines[-1] if lines else "no output"
-        return [f"{head}: did not run to its rows (exit {code}): {last}"]
-    return [head + ":"] + [f"  - {line}" for line in rows]
+    if code == 0 and rows:
+        return [head + ":"] + [f"  - {line}" for line in rows]
+    if code == 0 and figures:
+        # Rows that take mismatch samples are not judged in a run without samples.
+        return [head + ", figures only (its rows take mismatch samples):"] + [f"  - {line}" for line in figures]
+    last = lines[-1] if lines else "no output"
+    return [f"{head}: did not run (exit {code}): {last}"]
 
 
 def main():
