@@ -43,8 +43,8 @@ V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
      - serious
      - Both resistors high_po at one width, so corners track. Base raised to
        36.5 units plus the half unit.
-     - ``main_corners`` and ``trim_accuracy`` at ss_cold; crossing runs
-       (*pending*)
+     - ``main_corners`` and ``trim_accuracy`` at ss_cold; ``make
+       crossings``, recorded in the note on crossing corners
    * - 3
      - Mismatch and line of the reference. The difference multiplies a
        branch mismatch d by 2.8, so sigma(I_ref) is 2.85 %, and holding the
@@ -110,7 +110,7 @@ V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
        82 % and 125 %, set by the crossings.
      - minor
      - Budget written against the crossings, which must trim.
-     - crossing runs (*pending*)
+     - ``make crossings``, recorded in the note on crossing corners
    * - 13
      - Code pins after done. A blank part ends its search at code 17. If done
        counts as outside trim the pins return to the fuses (0), and the tester
@@ -132,3 +132,135 @@ V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
        take either sign. The fit is tested on a known RC admittance with its
        phase.
      - ``model`` row (*pending*: the model is not built)
+
+Findings 15 to 18 came from simulating the first whole circuit outside CI:
+start-up from ramps far slower and faster than 10 us with the inner nodes
+saved, the benches at the crossing corners, and the README's two commands in
+a fresh clone. Findings 19 to 27 came from a review, by reading and hand
+calculation, of the plan for the new start-up, the layout and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Slow supply ramp at ss_cold. The leaker pulled vbp during the ramp
+       and let go once vbn passed about 0.27 V, at a few nanoamps, before
+       the loop could regenerate. The macro then idled near 4 nA for some
+       350 us, and the outputs reached 95 % about 400 us after the ramp.
+     - serious
+     - The release is decided on the loop's own current and latched. The
+       leaker feeds vbn only, the copy that decides is a copy of MP2, and
+       the threshold a copy of MN1, so the engaged leaker raises the
+       threshold and never the copy. Release comes when MN2 carries 5 to
+       10 % of its final current, and the latch then holds the leaker's gate
+       at vdd.
+     - own rows ``startup_ramp_time`` and ``startup_ramp_live`` (1 us and
+       1 ms ramps) at every corner; ``make ramps`` from 1 us to 10 ms,
+       recorded in the note on supply ramps
+   * - 16
+     - Slew assist on vbs. Its threshold rested on sub-picoamp leakage, so
+       node k sat near vdd/2 for tens of microseconds at tt. When it fired,
+       vbs was pulled 0.2 V past its final value, output 1 peaked at nine
+       times its final current and the supply near 15 uA.
+     - serious
+     - A proportional assist with no trip point. It pulls vbs with a
+       current set by how far a DAC unit's copy of I_S is below a copy of
+       I_P, at most 0.4 to 0.8 uA over the corners, zero while the reference
+       is dead, and it fades out before vbs reaches its final value.
+     - own rows ``startup_peak`` and ``startup_peak_ramps`` (peak output
+       over final at most 2, 1 us, 10 us and 1 ms ramps) at every corner
+   * - 17
+     - Fresh machine. ``make test`` stopped with "No module named pytest",
+       because only ``.ci/run`` installed the Python packages.
+     - minor
+     - Every make target that runs Python installs numpy, scipy and pytest
+       first (``make deps``).
+     - ``.ci/run`` with an empty HOME, which calls ``make test``
+   * - 18
+     - Voice of the notes. The design notes had been rewritten without
+       "we", which the team's notes use.
+     - minor
+     - Notes in the team's voice. No file says that a person did what was
+       done here.
+     - reading
+   * - 19
+     - Release on a copy of the running current. The copy also carries the
+       leaker's own current, so it passes any threshold at once. A threshold
+       set near final moves 1.75 times over supply and temperature, and at
+       ff_hot the leaker is then released too late to switch off fully.
+     - serious
+     - As for finding 15. The plan's bound on the engaged leaker (near an
+       eighth of final) is not followed, because the copy no longer sees
+       the leaker's current. The leaker is bounded by a stack of eight long
+       PMOS at 90 to 170 nA, which lifts vbn fast enough at ss_cold. The
+       copy-to-threshold ratio is printed at 70 C at both supply ends and
+       over mismatch, and must be at least 4 (release at no more than a
+       quarter of final).
+     - ``startup_leak`` at ff_hot; own rows ``startup_release`` and
+       ``startup_release_match``
+   * - 20
+     - Supply feedthrough taken from the mirrors alone. They have no vdd, so
+       an ``.ac`` source on vdd gives zero, while the line budget implies
+       about 3.75 nA/V.
+     - serious
+     - Feedthrough fitted from an ``.ac`` run of the whole macro and
+       checked against the line bench's slope.
+     - ``model`` row and the model's tests (*pending*: the model is not
+       built)
+   * - 21
+     - Bits 3 and 4 swapped, planted in the DAC's schematic. Once the DAC is
+       drawn the patch no longer reaches the simulation, so the model row
+       does not move.
+     - serious
+     - The swap is planted as t3 and t4 exchanged on the DAC instance in the
+       top netlist.
+     - the planted fault on the ``model`` row (*pending*: the model is not
+       built)
+   * - 22
+     - Dummies with only their gates tied. Their inner nodes and drains
+       float, so 144 devices of the DAC's ring appear in the layout and not
+       in the schematic, and LVS fails.
+     - serious
+     - Every terminal of a dummy on vdd (PMOS) or vss (NMOS), so LVS drops
+       it as shorted.
+     - ``lvs`` of ``trim_dac`` and ``out_mirrors``
+   * - 23
+     - Single cells of the DAC. Bit 0 and the two half cells cannot each be
+       centred on the array.
+     - minor
+     - Bit 0 at the centre, the two half cells as a pair beside it.
+     - ``tests/test_placement_dac.py``
+   * - 24
+     - Mirror bottoms. Five branches of three bottoms cannot each be
+       mirror-symmetric in one row.
+     - minor
+     - Centroid-matched sets about the centre.
+     - ``tests/test_placement_mirrors.py``
+   * - 25
+     - Placement unchecked. Capacitance-only extraction gives the
+       schematic's DC currents, so a bit clustered in a corner passes DRC,
+       LVS and every simulated row.
+     - minor
+     - A test reads each script's placement table and prints the centroid
+       offsets and the DAC's worst step error under a linear gradient, with
+       a deliberately clustered placement as a case.
+     - ``tests/test_placement_dac.py``, ``tests/test_placement_mirrors.py``
+   * - 26
+     - Admittance fit weighting. \|Y\| spans about 350:1 up to 1 MHz, so an
+       unweighted fit of real and imaginary parts loses g.
+     - minor
+     - Weight by 1/\|Y\| over a stated band, and test on a known RC
+       admittance of the same range.
+     - the model's tests (*pending*)
+   * - 27
+     - The fitted pole of Y has no physical counterpart below about 1 MHz
+       and lands where the fitted band ends.
+     - minor
+     - The model states it as the band's edge.
+     - the model's documentation (*pending*)

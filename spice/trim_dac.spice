@@ -41,18 +41,6 @@ xdrv2 vdd vss t2 off2 on2 trim_dac_driver
 xdrv3 vdd vss t3 off3 on3 trim_dac_driver
 xdrv4 vdd vss t4 off4 on4 trim_dac_driver
 xdrvh vdd vss th onh offh trim_dac_driver
-
-* WIRE-LOAD ESTIMATES
-* Plain capacitors for the routing inside the block, at 0.1 fF/um of metal
-* over the planned run length. They go once the block is drawn.
-cw_vbs vbs vss 60f
-cw_imaster imaster vss 30f
-cw_d0 d0 vss 10f
-cw_d1 d1 vss 10f
-cw_d2 d2 vss 15f
-cw_d3 d3 vss 20f
-cw_d4 d4 vss 30f
-cw_dh dh vss 10f
 .ends trim_dac
 
 * UNIT CELL
