@@ -15,6 +15,17 @@ class MeasureError(Exception):
     pass
 
 
+def finite_number(name, value):
+    """value as a float; text that is no number, or an infinity or NaN, is an error."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is {value}")
+    return number
+
+
 def read_measures(text, names):
     """Values of the named measures from an ngspice log, which must hold each exactly once as a number."""
     found = {}
@@ -24,13 +35,7 @@ def read_measures(text, names):
             continue
         if key in found:
             raise MeasureError(f"measure {key} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"measure {key} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"measure {key} is {value}")
-        found[key] = number
+        found[key] = finite_number(f"measure {key}", value)
     if missing := [name for name in names if name not in found]:
         raise MeasureError(f"measures missing from the log: {', '.join(missing[:5])}")
     return found

@@ -1,11 +1,12 @@
 """Start-up from supply ramps of 1 us to 10 ms at every corner, through signoff sim."""
 
-import math
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from .measure import MeasureError, finite_number
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RAMPS = ["1u", "10u", "100u", "1m", "10m"]
@@ -42,12 +43,9 @@ def parse_figures(text, corner, ramp):
             raise RampError(f"unreadable figure {pair.strip()!r}")
         name, value = match.groups()
         try:
-            number = float(value)
-        except ValueError:
-            raise RampError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise RampError(f"{name} is {value}")
-        values[name] = number
+            values[name] = finite_number(name, value)
+        except MeasureError as error:
+            raise RampError(str(error)) from None
 
     if missing := [name for name in FIGURES if name not in values]:
         raise RampError(f"missing from the run: {', '.join(missing)}")

@@ -28,7 +28,7 @@ Each of the six slices holds the driver's two inverters (nfet over pfet, 0.42/0.
 
 ## Results
 
-From `signoff run signoff/trim_dac.toml` on 2026-12-25 (15:05 UTC), on the extracted layout:
+From `signoff run signoff/trim_dac.toml` on 2026-12-25 (14:55 UTC), on the extracted layout:
 
 | item | result |
 |---|---|
