@@ -4,10 +4,16 @@
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
 xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
-vout1 iout1 0 0.9
-vout2 iout2 0 0.9
-vout3 iout3 0 0.9
-vout4 iout4 0 0.9
+
+* DRAINS
+* One sweep moves all four drains together, each through its own ammeter.
+* The outputs share only the gate, which their drains do not reach at DC, and
+* each operating point of the whole macro costs seconds of gmin stepping.
+vdrain drain 0 0.9
+vout1 drain iout1 0
+vout2 drain iout2 0
+vout3 drain iout3 0
+vout4 drain iout4 0
 ccmp_out cmp_out 0 2f
 
 * CODE 15 THROUGH 1 KOHM DRIVERS
@@ -22,18 +28,16 @@ ren cmp_en 0 1k
 rrst cmp_rst 0 1k
 
 .control
-* Each sweep has 0.9 V as its 11th point, which is the reference.
-setplot const
+* The sweep has 0.9 V as its 11th point, which is the reference.
+dc vdrain 0.4 1.5 0.05
 let compliance_pct = 0
 foreach output 1 2 3 4
-  dc vout{$output} 0.4 1.5 0.05
-  let current = -i(vout{$output})
+  let current = i(vout{$output})
   let change = 100 * (vecmax(current) - vecmin(current)) / current[10]
   if change gt compliance_pct
-    let const.compliance_pct = change
+    let compliance_pct = change
   end
   echo "out{$output}_compliance_pct = $&change"
-  destroy
 end
 echo "compliance_pct = $&compliance_pct"
 .endc
