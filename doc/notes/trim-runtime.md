@@ -15,3 +15,26 @@ the 30-minute aim. The comparator was still being sized at the time, so the
 code it returned is not a result.
 
 The whole `.ci/run` on a fresh clone, 2026-12-25, took 381 s of wall time on 8 cores.
+
+## With the drawn blocks
+
+Once the DAC and the output mirrors were extracted in every bench, the whole
+`signoff run signoff/snorra.toml` took 22 min 42 s of wall time on 8 cores
+(2026-12-25, 14:59 UTC), close to the 30-minute aim with the other two
+configurations and pytest still to come.
+
+- A trim run took 170 to 237 s with all eight cores busy. Alone at tt it took
+  135 s with the extracted DAC and mirrors against 87 s with schematics
+  (`signoff sim signoff/snorra.toml trim --corner tt --samples 0`, with and
+  without `--schematic`, including the DAC's extraction of about 15 s).
+- The compliance bench took 240 to 345 s a corner, and cmp 240 to 270 s.
+  Their logs showed dynamic gmin stepping at almost every operating point,
+  because ngspice's default iteration limits (itl1 = 100, itl2 = 50) are too
+  few for the macro's nanoamp nodes.
+
+We raised itl1 and itl2 to 500 for every simulation of `signoff/snorra.toml`,
+and the compliance bench now sweeps all four drains together, each through
+its own ammeter. At tt compliance then took 30 s and cmp 124 s, with the same
+figures to five digits (`signoff sim signoff/snorra.toml cmp compliance
+--corner tt`, same day). A larger print step in the trim transient saved
+little once ngspice ran on one thread, so we left it at 1 us.
