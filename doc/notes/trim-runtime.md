@@ -35,6 +35,6 @@ configurations and pytest still to come.
 We raised itl1 and itl2 to 500 for every simulation of `signoff/snorra.toml`,
 and the compliance bench now sweeps all four drains together, each through
 its own ammeter. At tt compliance then took 30 s and cmp 124 s, with the same
-figures to five digits (`signoff sim signoff/snorra.toml cmp compliance
---corner tt`, same day). A larger print step in the trim transient saved
+compliance figure to five digits and the same comparator resolution
+(`signoff sim signoff/snorra.toml cmp compliance --corner tt`, same day). A larger print step in the trim transient saved
 little once ngspice ran on one thread, so we left it at 1 us.
