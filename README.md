@@ -55,6 +55,9 @@ that run, to one drain sweep for all four outputs; at tt the changed bench
 gave the same 0.419 %.
 The verdict was SIGNOFF OPEN: every row that is built was met, and the rows in
 `signoff/pending` (the model, the logic bench and the flow) are not built.
+The `.ci/run` of a fresh clone of main at 15:53 UTC the same day gave the
+same figures for every row below, with both drawn blocks at SIGNOFF PASS,
+pytest at 84 passed and a wall time of 1724 s on 8 cores.
 
 | row | specification | result | worst at |
 |---|---|---|---|

@@ -38,3 +38,9 @@ its own ammeter. At tt compliance then took 30 s and cmp 124 s, with the same
 compliance figure to five digits and the same comparator resolution
 (`signoff sim signoff/snorra.toml cmp compliance --corner tt`, same day). A larger print step in the trim transient saved
 little once ngspice ran on one thread, so we left it at 1 us.
+
+The whole `.ci/run` of a fresh clone of main then took 1724 s of wall time on
+8 cores (2026-12-25, 15:53 UTC): pytest 2 min, `signoff run` of
+`signoff/snorra.toml` about 22 min and of `signoff/trim_dac.toml` about
+3 min. The 33 trim runs are most of it, so the 30-minute aim holds with a
+small margin only, and a machine with fewer cores will take longer.
