@@ -44,7 +44,9 @@ let is_na = abs(summing) * 1e9
 * RELEASE MARGIN
 * The released copy runs in triode, so its saturated current is taken as its
 * share of MP2's current: half, being MP2 at half the width. release_ratio
-* divides that by the threshold current.
+* divides that by the threshold current. The copy's own mismatch against MP2
+* is therefore left out, which a few percent cannot matter to at a ratio
+* near 15 against the bound of 4.
 let core_pmos = @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id]
 let threshold = @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id]
 let release_ratio = 0.5 * abs(core_pmos) / abs(threshold)

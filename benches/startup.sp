@@ -93,7 +93,8 @@ let leak_na = 1e9 * abs(leak_switch)
 * RELEASE MARGIN
 * The released copy runs in triode, so its saturated current is taken as its
 * share of MP2's current: half, being MP2 at half the width. release_ratio
-* divides that by the threshold current, both in the running state.
+* divides that by the threshold current, both in the running state. The
+* copy's own mismatch against MP2 is therefore left out.
 meas tran core_pmos find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&end_time
 meas tran threshold find @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id] at=$&end_time
 let release_ratio = 0.5 * abs(core_pmos) / abs(threshold)
