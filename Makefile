@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 RTL := rtl/trim_cosim.sv rtl/trim_search.sv
 
 PYTHON_EXE ?= python3
@@ -42,16 +43,20 @@ doc/%.png: build/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # TESTS
-test: pytest signoff
+# pytest and the sign-off runs go side by side, each printing its output
+# whole when it ends, because the trim runs alone fill most of the 30 minutes
+# that CI aims at.
+test:
+	$(MAKE) --no-print-directory -j4 --output-sync=target pytest signoff
 
 pytest: all deps
 	python3 -m pytest -q tests
 
-signoff: all deps
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: all deps
+	@echo "== signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
 
 # WHOLE-CIRCUIT TRIM AT TYPICAL
 trim: all deps

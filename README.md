@@ -110,7 +110,7 @@ Two commands cover normal work:
 
 ```
 make trim    # the whole circuit trims itself at typical; prints the code and the four currents
-make test    # pytest, then signoff run on each configuration in signoff/
+make test    # pytest and signoff run on each configuration in signoff/, side by side
 ```
 
 Both install the Python packages they need (numpy, scipy, pytest) with pip.
