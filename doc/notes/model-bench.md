@@ -1,0 +1,62 @@
+# Model bench: code sweep and feedthrough fit
+
+The model bench fits the real-number model to block runs at the corner and
+compares it with the whole macro over every code. Two parts of the first cut
+failed.
+
+## Code sweep as a DC sweep
+
+- Seen: the first deck swept the code with `dc` over a source whose bits drove
+  the code pins through behavioural sources. At tt it took 5 min 26 s for the
+  32 points, and every point fell back to dynamic gmin stepping, though the
+  configuration raises itl1 and itl2 to 500. The whole bench took 7 min 19 s.
+- Cause: each DC point of the whole macro costs about 10 s of Newton
+  iterations. The compliance bench met the same cost.
+- Fix: we sweep the code in a transient, as the trim bench does, with 50 us a
+  code and the output averaged over its last 9 us. Output 1 at code 15 then
+  reads 99.478 nA, as an operating point with the pins held by sources does
+  (note on the trim sweep). The DC sweep read 99.494 nA, and with 40 us steps
+  the transient read up to 0.16 % low just after the large carries. The bench
+  now takes 2 min 15 s at tt, extraction included.
+
+## Feedthrough fit start
+
+- Seen: the first feedthrough fit at tt returned a pole at 7e15 Hz and a worst
+  error of 99.9 %.
+- Cause: the fit started from a linear fit of F (1 + s tau_p) = f - s f tau_z.
+  Above about 300 kHz the macro's feedthrough has more phase than one pole
+  gives, and the linear fit, which weights the top of the band most, returned a
+  negative pole time constant. The nonlinear fit could not leave it.
+- Fix: the fit starts from the best point of a coarse grid of zero (both signs)
+  and pole, with f from the lowest frequency. We also end the feedthrough band
+  at 100 kHz, where one pole and one zero still describe it.
+
+## Figures
+
+All from `signoff sim signoff/snorra.toml model --corner C`, 2026-12-25, with
+the DAC and mirrors extracted and the core, start-up and comparator as
+schematics.
+
+| figure | tt | ff_hot |
+|---|---|---|
+| err_pct, every code and output | 0.029 % | 0.046 % |
+| trimmed code | 15 | 10 |
+| g, output 1 | 0.372 nS | 0.351 nS |
+| zero of Y, output 1 | 2.96 kHz | 2.88 kHz |
+| fitted pole of Y, output 1 | 10 MHz | 10 MHz |
+| worst fit error of Y, 1 Hz to 1 MHz | 14.1 % | 14.4 % |
+| f | 0.772 nA/V | 0.640 nA/V |
+| z_f | -139 Hz (left half plane) | -132 Hz |
+| p_f | 8.9 kHz | 8.6 kHz |
+| worst fit error of F, 1 Hz to 100 kHz | 14.0 % | 24.1 % |
+| f over the DC supply slope | 0.998 | 0.998 |
+
+The admittance's real part rises tenfold between 10 kHz and 1 MHz, which one
+zero and one pole cannot follow, so its fit is good to 1 % only below about
+1 kHz and 14 % at worst over the band. The fitted pole lies beyond the band and
+has no physical counterpart. The model is not meant to hold above 1 MHz for Y
+and 100 kHz for F.
+
+With DAC bits 3 and 4 exchanged on the top netlist's DAC instance (the planted
+fault), the macro's nearest code at tt moved to 23 and err_pct read 17.5 %
+(run on a patched copy of the project, same day).
