@@ -91,8 +91,8 @@ module trim_search (
 
   // OUTPUTS
   assign code   = active ? code_held : fuse;
-  // The code 31 check runs with the half unit in, so a part whose nearest
-  // code is 31 passes it.
+  // The code 31 check runs with the half unit in, so a part that needs up
+  // to I(31) passes it.
   assign th     = running && step != CHECK_FULL;
   assign cmp_en = running;
 

@@ -44,7 +44,9 @@ throughout, 11111 when it reads high). The tester therefore waits a fixed
 time for every part.
 
 The high check runs with th low, so it compares I(31) itself with the tester
-current. A part whose nearest code is 31 passes it and is trimmed. A first
+current. A part that needs at most I(31) passes it and is trimmed. Between
+I(31) and I(31.5), where 31 is still the nearest code, the check reads high
+and fail rises, so the range ends half an LSB short of the top. A first
 version kept th high through this check, which failed every part that needed
 more than I(30.5) and cut the usable codes to 0 to 30.
 
