@@ -10,7 +10,7 @@ LAYOUTS := trim_dac out_mirrors
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PNGS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all deps layout pngs test pytest signoff trim ramps crossings clean
+.PHONY: all deps layout pngs plots test pytest signoff trim ramps crossings clean
 
 all: build/rtl/trim_cosim.vvp layout
 
@@ -22,7 +22,7 @@ build/rtl/trim_cosim.vvp: $(RTL)
 # The measurement code and the tests import these, so every entry point that
 # runs Python installs them first.
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy matplotlib pytest
 
 # LAYOUT
 # Each script draws its block in build/gds and writes the GDS there, so no
@@ -41,6 +41,23 @@ pngs: $(PNGS)
 
 doc/%.png: build/gds/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# DATASHEET PLOTS
+# No row reads the plots bench, so signoff run leaves it out of CI. Each
+# corner is one signoff sim run of 4 to 12 minutes, two at a time. The fit
+# plots come from the model bench at tt.
+PLOT_CORNERS := tt ss_cold ff_hot
+
+plots: all deps
+	$(MAKE) --no-print-directory -j2 --output-sync=target $(PLOT_CORNERS:%=plots-%) plots-model
+	python3 -m snorra.plots build/plots doc
+	python3 -m snorra.fit_plots build/plots/model/spec/model/tt doc
+
+plots-model: all deps
+	$(SIGNOFF) sim signoff/snorra.toml model --corner tt --samples 0 --out build/plots/model
+
+plots-%: all deps
+	$(SIGNOFF) sim signoff/snorra.toml plots --corner $* --samples 0 --out build/plots/$*
 
 # TESTS
 # pytest and the sign-off runs go side by side, each printing its output

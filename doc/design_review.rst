@@ -133,7 +133,10 @@ V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
        imaginary parts are fitted together. The supply feedthrough zero may
        take either sign. The fit is tested on a known RC admittance with its
        phase.
-     - ``model`` row (*pending*: the model is not built)
+     - ``test_known_rc_admittance`` and
+       ``test_admittance_zero_stays_in_left_half_plane`` in the fit tests. The
+       fit takes the logarithm of z as its unknown, so z cannot leave the left
+       half plane.
 
 Findings 15 to 18 came from simulating the first whole circuit outside CI:
 start-up from ramps far slower and faster than 10 us with the inner nodes
@@ -213,8 +216,8 @@ calculation, of the plan for the new start-up, the layout and the model.
      - serious
      - Feedthrough fitted from an ``.ac`` run of the whole macro and
        checked against the line bench's slope.
-     - ``model`` row and the model's tests (*pending*: the model is not
-       built)
+     - own ``model_feedthrough`` row (f over the DC supply slope, 0.994 to
+       0.998 over the corners); ``test_feedthrough_zero_of_either_sign``
    * - 21
      - Bits 3 and 4 swapped, planted in the DAC's schematic. Once the DAC is
        drawn the patch no longer reaches the simulation, so the model row
@@ -222,8 +225,8 @@ calculation, of the plan for the new start-up, the layout and the model.
      - serious
      - The swap is planted as t3 and t4 exchanged on the DAC instance in the
        top netlist.
-     - the planted fault on the ``model`` row (*pending*: the model is not
-       built)
+     - the planted fault ``dac_bits_swapped`` on the ``model`` row (code 23
+       and 17.5 % at tt on a patched copy)
    * - 22
      - Dummies with only their gates tied. Their inner nodes and drains
        float, so 144 devices of the DAC's ring appear in the layout and not
@@ -259,10 +262,12 @@ calculation, of the plan for the new start-up, the layout and the model.
      - minor
      - Weight by 1/\|Y\| over a stated band, and test on a known RC
        admittance of the same range.
-     - the model's tests (*pending*)
+     - ``test_known_rc_admittance`` and
+       ``test_admittance_fit_keeps_g_against_a_large_top``
    * - 27
      - The fitted pole of Y has no physical counterpart below about 1 MHz
        and lands where the fitted band ends.
      - minor
      - The model states it as the band's edge.
-     - the model's documentation (*pending*)
+     - the comment on ``P_HZ`` in ``rtl/snorra_model.sv`` and the datasheet's
+       model section; the fitted pole lies near 10 MHz, beyond the 1 MHz band

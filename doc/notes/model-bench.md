@@ -13,11 +13,12 @@ failed.
 - Cause: each DC point of the whole macro costs about 10 s of Newton
   iterations. The compliance bench met the same cost.
 - Fix: we sweep the code in a transient, as the trim bench does, with 50 us a
-  code and the output averaged over its last 9 us. Output 1 at code 15 then
-  reads 99.478 nA, as an operating point with the pins held by sources does
-  (note on the trim sweep). The DC sweep read 99.494 nA, and with 40 us steps
-  the transient read up to 0.16 % low just after the large carries. The bench
-  now takes 2 min 15 s at tt, extraction included.
+  code and the output averaged over its last 9 us. Against the DC sweep it
+  reads low by 0.05 % at worst (code 4) and by 0.016 % at code 15 (99.478
+  against 99.494 nA), because the extracted DAC and mirrors still settle with
+  a time constant of about 7.5 us (note on the datasheet plots). With 40 us a
+  code the shortfall was 0.16 %. Both are small against the model row's 1 %.
+  The bench now takes 2 min 15 s at tt, extraction included.
 
 ## Feedthrough fit start
 

@@ -21,3 +21,14 @@ first deck ran the search as a transient and then swept the 32 codes with
   The 40 us steps are therefore settled to well under 0.01 %.
 
 Runs: all figures are from the schematic. In the whole `signoff run signoff/snorra.toml` of `.ci/run` on a fresh clone, 2026-12-25, fuse_follow read 0 at every corner.
+
+## With the extracted DAC and mirrors
+
+The check above was made with every block as a schematic. The plots bench
+later compared 40 us steps with a DC sweep on the extracted DAC and mirrors at
+tt, and found output 1 still settling with a time constant of about 7.5 us.
+The trim bench's sweep then reads low by up to 0.16 % (code 4) and by 0.04 %
+at code 15 (note on the datasheet plots). out_err_pct carries this bias, which
+is small against its 4 % limit, and at a near-tie it could move the best code
+by one. Longer steps would add about a tenth to each of the 33 trim runs of
+CI, so the steps stay at 40 us and the bias stands in `signoff/pending`.
