@@ -7,15 +7,15 @@ are from a second review of the plan and the specification, by reading, for
 sequences and model forms. The figures in the failing cases are those hand
 calculations, not simulation results of this design. Each finding below has
 its failing case, its severity, the fix that the design carries, and the test
-or run that covers it. The rows named under "Covered by" were run in the
-whole ``signoff run signoff/snorra.toml`` of 2026-12-25, 14:59 UTC, with the
-DAC and output mirrors as extracted layout and the other blocks as
-schematics, and in ``signoff run`` of ``signoff/trim_dac.toml`` and
-``signoff/out_mirrors.toml`` the same day. pytest ran the tests named there.
-Every row named was met, except those marked *pending*, which are not built
-yet. The I_S spread that the ``mismatch`` bench prints, named under finding 3,
-was 2.0 % in that run, against 1 % for the own stretch row ``is_sigma``; it
-gates nothing and stands in ``signoff/pending``.
+or run that covers it. The rows named under "Covered by" were run in
+``signoff run signoff/snorra.toml --release`` of 2026-12-25, 19:14 UTC
+(SIGNOFF PASS), with the DAC and output mirrors as extracted layout and the
+other blocks as schematics, and in ``signoff run`` of ``signoff/trim_dac.toml``
+and ``signoff/out_mirrors.toml`` at 20:00 UTC the same day (both SIGNOFF PASS).
+pytest ran the tests named there. Every row named was met. The I_S spread that
+the ``mismatch`` bench prints, named under finding 3, was 2.0 % in that run,
+against 1 % for the own stretch row ``is_sigma``; it gates nothing and stands
+in ``signoff/pending``.
 
 Findings 1 to 3 came from the first reference, which set its drift with the
 difference of two resistors. The reference is now a PTAT current summed with a

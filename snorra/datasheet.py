@@ -35,7 +35,7 @@ PARAMETERS = (
     ("e1_pct", "e_1 (mirror ratio error, output 1)", "%"),
     ("g1_ns", "g (output 1)", "nS"),
     ("z1_hz", "zero of Y", "Hz"),
-    ("p1_hz", "pole of Y (band edge, not physical)", "Hz"),
+    ("p1_hz", "fitted pole of Y (beyond the band, not physical)", "Hz"),
     ("y1_fit_pct", "worst fit error of Y, 1 Hz to 1 MHz", "%"),
     ("f_na_per_v", "f", "nA/V"),
     ("zf_hz", "z_f (negative: left half plane)", "Hz"),
@@ -86,7 +86,7 @@ def number(text):
         value = float(text)
     except ValueError:
         raise MeasureError(f"figure {text!r} is not a number") from None
-    return f"{value:.4g}"
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def results(build, configs=CONFIGS):

@@ -31,7 +31,7 @@ def bode(path, frequency, data, fitted, title, label, scale, footer):
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", alpha=0.3)
     figure.text(0.01, 0.01, footer, fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
@@ -41,7 +41,8 @@ def main(arguments):
         print("usage: python3 -m snorra.fit_plots MODEL_RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
         return 2
     folder, output = Path(arguments[0]), Path(arguments[1])
-    footer = f"model bench at tt, DAC and mirrors extracted, run folder {folder.name}"
+    footer = (f"model bench at tt ({folder}): out_mirrors and trim_dac extracted (C only),\n"
+              "bias_core, startup, trim_cmp schematic. Made by snorra/fit_plots.py.")
     try:
         frequency, data = read_response(folder / "admittance1.txt")
         fit = fits.fit_admittance(frequency, data)

@@ -1,7 +1,9 @@
 """Figures of the trim search, computed from ngspice measures."""
 
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -77,3 +79,15 @@ def trim_figures(sweep_na, searched, target_na=TARGET_NA):
         raise MeasureError(f"code {searched} is outside 0 to {CODES - 1}")
     best = best_code(sweep[:, 0], target_na)
     return {"out_err_pct": abs(worst_error_pct(sweep[searched], target_na)), "code_error_lsb": abs(searched - best), "best_code": best}
+
+
+def command_bench(name, measure):
+    """Exit status of a command bench whose figures measure(os.environ) returns, printed as name = value."""
+    try:
+        figures = measure(os.environ)
+    except (KeyError, ValueError, OSError, MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

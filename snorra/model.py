@@ -1,6 +1,5 @@
 """Model bench: fits the real-number model to block runs at the corner and compares it with the whole macro."""
 
-import os
 import shutil
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fits
-from .measure import CODES, TARGET_NA, MeasureError, best_code, finite_number, read_measures
+from .measure import CODES, TARGET_NA, MeasureError, best_code, command_bench, finite_number, read_measures
 
 ROOT = Path.cwd()
 MODEL = Path("rtl/snorra_model.sv")
@@ -283,23 +282,19 @@ def run(folder, header, netlist, vdd, temp):
     return figures
 
 
+def measure(environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    temp = float(environment["SIGNOFF_TEMP"])
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasureError(f"{tool} is not on PATH")
+    return run(folder, header, netlist, vdd, temp)
+
+
 def main():
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        temp = float(environment["SIGNOFF_TEMP"])
-        for tool in ("ngspice", "iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise MeasureError(f"{tool} is not on PATH")
-        figures = run(folder, header, netlist, vdd, temp)
-    except (KeyError, ValueError, MeasureError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_bench("model", measure)
 
 
 if __name__ == "__main__":

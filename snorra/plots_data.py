@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import CODES, MeasureError, best_code
+from .measure import CODES, MeasureError, best_code, command_bench
 
 ROOT = Path.cwd()
 DRAIN = 0.9
@@ -338,20 +337,16 @@ def run(folder, header, netlist, corner, vdd, seed=""):
     return figures
 
 
+def measure(environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    corner = environment["SIGNOFF_CORNER"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    return run(folder, header, netlist, corner, vdd, environment.get("SIGNOFF_SEED", ""))
+
+
 def main():
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        corner = environment["SIGNOFF_CORNER"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        figures = run(folder, header, netlist, corner, vdd, environment.get("SIGNOFF_SEED", ""))
-    except (KeyError, ValueError, OSError, MeasureError) as error:
-        print(f"plots bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_bench("plots", measure)
 
 
 if __name__ == "__main__":

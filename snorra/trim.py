@@ -1,12 +1,11 @@
 """Trim bench: the search as a transient, then every code through the fuse pins, in one ngspice run."""
 
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from .measure import CODES, MeasureError, code_from_levels, read_measures, trim_figures
+from .measure import CODES, MeasureError, code_from_levels, command_bench, read_measures, trim_figures
 
 ROOT = Path.cwd()
 VVP = Path("build/rtl/trim_cosim.vvp")
@@ -84,6 +83,10 @@ def deck(header, netlist, vdd, tester_na):
         "rdone done 0 1meg",
         "rfail fail 0 1meg",
         "",
+        "* SOLVER",
+        "* KLU runs this transient about a quarter faster than Sparse, with the same measures to 1e-6.",
+        ".options klu",
+        "",
         "* MEASURES",
         ".control",
         f"tran 1u {STOP:.7g}",
@@ -130,20 +133,16 @@ def run(folder, header, netlist, vdd, tester_na):
     return figures
 
 
+def measure(environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    tester_na = float(environment.get("SIGNOFF_ITEST_NA", "100"))
+    return run(folder, header, netlist, vdd, tester_na)
+
+
 def main():
-    environment = os.environ
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        tester_na = float(environment.get("SIGNOFF_ITEST_NA", "100"))
-        figures = run(folder, header, netlist, vdd, tester_na)
-    except (KeyError, ValueError, MeasureError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_bench("trim", measure)
 
 
 if __name__ == "__main__":

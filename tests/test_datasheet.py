@@ -74,3 +74,9 @@ def test_model_parameters_at_each_corner(tmp_path):
 def test_model_parameters_missing_corner_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         datasheet.model_parameters(tmp_path)
+
+
+def test_numbers_keep_four_digits_and_large_ones_whole():
+    assert datasheet.number("0.547570") == "0.5476"
+    assert datasheet.number("29997.4599") == "29997"
+    assert datasheet.number("4.95318e-07") == "4.953e-07"

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from snorra import measure
 from snorra.measure import CODES, MeasureError, best_code, code_from_levels, read_measures, trim_figures, worst_error_pct
 
 
@@ -94,3 +95,18 @@ def test_sweep_with_nan_fails():
 def test_code_outside_range_fails():
     with pytest.raises(MeasureError):
         trim_figures(ideal_sweep(2.0), 32)
+
+
+def test_command_bench_prints_figures(capsys):
+    assert measure.command_bench("demo", lambda environment: {"b_na": 2.5, "a": 1}) == 0
+    assert capsys.readouterr().out == "b_na = 2.5\na = 1\n"
+
+
+@pytest.mark.parametrize("error", [KeyError("SIGNOFF_DIR"), ValueError("1.8x"), MeasureError("no log")])
+def test_command_bench_fails_on_error(capsys, error):
+    def broken(environment):
+        raise error
+
+    assert measure.command_bench("demo", broken) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "demo bench failed" in captured.err
