@@ -23,7 +23,7 @@ GRID_TEMP = (0.0, 70.0, 35.0)
 FIT_CODE = 15                      # 52 units with th low
 
 # CODE SWEEP (seconds)
-# The settled current still drifts by under 0.1 % after 40 us.
+# After 40 us of a step the output still reads up to 0.05 % low against a DC sweep.
 SWEEP_START = 200e-6
 CODE_STEP = 50e-6
 SETTLE = 40e-6

@@ -44,3 +44,23 @@ The whole `.ci/run` of a fresh clone of main then took 1724 s of wall time on
 `signoff/snorra.toml` about 22 min and of `signoff/trim_dac.toml` about
 3 min. The 33 trim runs are most of it, so the 30-minute aim holds with a
 small margin only, and a machine with fewer cores will take longer.
+
+## KLU for the trim transient
+
+With the model, logic and flow benches and their faults added, the whole
+`signoff run signoff/snorra.toml --release` took 29 min 41 s (2026-12-25,
+19:14 UTC), and the 33 trim runs were 62 % of its simulation time. We ran the
+trim deck of that run once with Sparse and once with KLU, each alone on one
+thread in a scratch folder.
+
+| corner | Sparse | KLU |
+|---|---|---|
+| tt | 124 s | 100 s |
+| ss_cold | 146 s | 106 s |
+| ff_hot | 159 s | 109 s |
+
+Every measure agreed to 1e-6, and the searched codes were the same. The cmp
+and model benches were slower with KLU at tt (225 against 178 s and 132
+against 119 s through `signoff sim`), so only the trim deck selects it. The
+`.ci/run` of a fresh clone at 20:07 UTC the same day then took 1719 s of wall
+time on 8 cores.
