@@ -88,7 +88,7 @@ def fit_feedthrough(frequency_hz, response):
     for zero_hz in np.concatenate([corners, -corners]):
         for pole_hz in corners:
             trial = feedthrough(frequency, f_start, zero_hz, pole_hz)
-            cost = np.sum(np.abs((trial - values) / values) ** 2)
+            cost = np.sum(_relative_residual(trial, frequency, values) ** 2)
             if best is None or cost < best[0]:
                 best = (cost, zero_hz, pole_hz)
     _, zero_start, pole_start = best

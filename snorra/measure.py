@@ -53,6 +53,15 @@ def code_from_levels(levels, vdd):
     return code
 
 
+def code_staircase(bit, vdd, start, step):
+    """PWL points of code pin t<bit>: low until start, then code c from start + c * step on, with 1 us edges."""
+    points = [(0, 0)]
+    for code in range(CODES):
+        begin = start + code * step
+        points += [(begin, points[-1][1]), (begin + 1e-6, vdd * ((code >> bit) & 1))]
+    return " ".join(f"{time:.7g} {level:.4g}" for time, level in points)
+
+
 def best_code(sweep_na, target_na=TARGET_NA):
     """The code whose output 1 lies nearest the target; sweep_na[code] is output 1's current."""
     sweep = np.asarray(sweep_na, dtype=float)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fits
-from .measure import CODES, TARGET_NA, MeasureError, best_code, command_bench, finite_number, read_measures
+from .measure import CODES, TARGET_NA, MeasureError, best_code, code_staircase, command_bench, finite_number, read_measures
 
 ROOT = Path.cwd()
 MODEL = Path("rtl/snorra_model.sv")
@@ -128,11 +128,11 @@ def reference_deck(header, netlist, master_v):
 
 
 # WHOLE MACRO
-def macro_lines(header, netlist):
+def macro_lines(header, netlist, supply="{vdd}"):
     lines = header_lines(header, netlist, "* snorra model: whole macro")
     lines += [
         f'.include "{ROOT / "spice/snorra.spice"}"',
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
         "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra",
         *[f"vout{out} iout{out} 0 {DRAIN_V}" for out in range(1, 5)],
         "ccmp_out cmp_out 0 2f",
@@ -147,11 +147,7 @@ def sweep_deck(header, netlist, vdd):
     lines = macro_lines(header, netlist)
     lines.append("* CODE SWEEP")
     for bit in range(5):
-        points = [(0.0, 0.0)]
-        for code in range(CODES):
-            start = SWEEP_START + code * CODE_STEP
-            points += [(start, points[-1][1]), (start + 1e-6, vdd * ((code >> bit) & 1))]
-        levels = " ".join(f"{time:.7g} {level:.4g}" for time, level in points)
+        levels = code_staircase(bit, vdd, SWEEP_START, CODE_STEP)
         lines += [f"vpin{bit} pin{bit} 0 pwl {levels}", f"rt{bit} pin{bit} t{bit} 1k"]
     lines += ["rth th 0 1k", ".control", f"tran 1u {SWEEP_START + CODES * CODE_STEP:.7g}"]
     for code in range(CODES):
@@ -164,8 +160,7 @@ def sweep_deck(header, netlist, vdd):
 
 def feedthrough_deck(header, netlist, code, vdd):
     start, stop = FEEDTHROUGH_BAND
-    lines = macro_lines(header, netlist)
-    lines = [line.replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 dc {vdd} ac 1") for line in lines]
+    lines = macro_lines(header, netlist, supply="dc {vdd} ac 1")
     lines += [
         *code_drivers(code),
         ".control",

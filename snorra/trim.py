@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import CODES, MeasureError, code_from_levels, command_bench, read_measures, trim_figures
+from .measure import CODES, MeasureError, code_from_levels, code_staircase, command_bench, read_measures, trim_figures
 
 ROOT = Path.cwd()
 VVP = Path("build/rtl/trim_cosim.vvp")
@@ -23,16 +23,6 @@ SETTLE = 30e-6
 STOP = SWEEP_START + CODES * CODE_STEP
 
 PINS = ["t0", "t1", "t2", "t3", "t4", "th", "cmp_en", "cmp_rst"]
-
-
-def fuse_source(bit, vdd):
-    """PWL of fuse bit `bit`: low through the search, then code c during sweep step c."""
-    points = [(0, 0)]
-    for code in range(CODES):
-        level = vdd * ((code >> bit) & 1)
-        start = SWEEP_START + code * CODE_STEP
-        points += [(start, points[-1][1]), (start + 1e-6, level)]
-    return " ".join(f"{time:.7g} {level:.4g}" for time, level in points)
 
 
 def deck(header, netlist, vdd, tester_na):
@@ -63,7 +53,7 @@ def deck(header, netlist, vdd, tester_na):
         f"vclock clock 0 pulse 0 {vdd} {CLOCK_DELAY:.7g} 1u 1u {CLOCK_PERIOD / 2 - 1e-6:.7g} {CLOCK_PERIOD:.7g}",
         f"vreset reset_n 0 pwl 0 0 {RESET_RELEASE:.7g} 0 {RESET_RELEASE + 1e-6:.7g} {vdd}",
         f"vstart start 0 pwl 0 0 {START_RISE:.7g} 0 {START_RISE + 1e-6:.7g} {vdd} {START_FALL:.7g} {vdd} {START_FALL + 1e-6:.7g} 0",
-        *[f"vfuse{bit} fuse{bit} 0 pwl {fuse_source(bit, vdd)}" for bit in range(5)],
+        *[f"vfuse{bit} fuse{bit} 0 pwl {code_staircase(bit, vdd, SWEEP_START, CODE_STEP)}" for bit in range(5)],
         "",
         "* TRIM LOGIC",
         "* The RTL runs in Icarus and reaches the macro through kit buffers in both directions.",

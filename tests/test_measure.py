@@ -110,3 +110,13 @@ def test_command_bench_fails_on_error(capsys, error):
     assert measure.command_bench("demo", broken) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "demo bench failed" in captured.err
+
+
+def test_code_staircase_steps_through_every_code():
+    points = [float(value) for value in measure.code_staircase(4, 1.8, 1e-3, 40e-6).split()]
+    times, levels = points[0::2], points[1::2]
+    assert times[:3] == [0, 1e-3, 1.001e-3] and levels[:3] == [0, 0, 0]
+    # Bit 4 rises with code 16 and stays high to code 31.
+    assert times[34] == pytest.approx(1e-3 + 16 * 40e-6 + 1e-6) and levels[34] == 1.8
+    assert levels[33] == 0 and levels[-1] == 1.8
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
