@@ -45,7 +45,7 @@ macro.
 
 | mode | start | cmp_en | code on t0 to t4 | supply current |
 |---|---|---|---|---|
-| normal | low | low | fuses | 458 nA at tt |
+| normal | low | low | fuses | 458 nA at tt (idd row of the release run, schematic core) |
 | trim | high | high during the steps | search step, then result | normal plus the comparator |
 | held result | high after done | low | search result | as normal |
 
