@@ -7,7 +7,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9
 vout4 iout4 0 0.9
@@ -31,6 +31,7 @@ ren code_high cmp_en 1k
 * reset state. Decisions are read at 99 us and 199 us.
 vrst rst_drive 0 pulse({vdd} 0 50u 20n 20n 50u 100u)
 rrst rst_drive cmp_rst 1k
+rpd pd 0 1k
 
 * DECISION BUFFER
 xbuf cmp_out 0 0 vdd vdd decision sky130_fd_sc_hd__buf_2

@@ -3,7 +3,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
 
 * DRAINS
 * One sweep moves all four drains together, each through its own ammeter.
@@ -26,6 +26,7 @@ rt4 t4 0 1k
 rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
+rpd pd 0 1k
 
 .control
 * The sweep has 0.9 V as its 11th point, which is the reference.

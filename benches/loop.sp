@@ -3,7 +3,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
 vout1 iout1 0 0.9
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9
@@ -20,6 +20,7 @@ rt4 t4 0 1k
 rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
+rpd pd 0 1k
 
 * LOOP BREAKS
 * Series voltage injection across the small poly resistor that each loop

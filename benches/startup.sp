@@ -7,7 +7,7 @@
 * would. Held at 0.9 V from t = 0, they forward-bias the DAC's drain junctions
 * into the unpowered vdd and put microamps into the peak.
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
 vout1 iout1 0 pwl(0 0 {ramp} 0.9)
 vout2 iout2 0 pwl(0 0 {ramp} 0.9)
 vout3 iout3 0 pwl(0 0 {ramp} 0.9)
@@ -24,6 +24,7 @@ rt4 t4 0 1k
 rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
+rpd pd 0 1k
 
 * Gear integration, because trapezoidal rule rings on the output currents
 * in the settled state and puts false crossings into the 95 % search.

@@ -133,11 +133,12 @@ def macro_lines(header, netlist, supply="{vdd}"):
     lines += [
         f'.include "{ROOT / "spice/snorra.spice"}"',
         f"vsupply vdd 0 {supply}",
-        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out snorra",
+        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra",
         *[f"vout{out} iout{out} 0 {DRAIN_V}" for out in range(1, 5)],
         "ccmp_out cmp_out 0 2f",
         "ren cmp_en 0 1k",
         "rrst cmp_rst 0 1k",
+        "rpd pd 0 1k",
     ]
     return lines
 

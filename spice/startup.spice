@@ -13,7 +13,7 @@ xm7 n7 g n6 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm8 d g n7 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends startup_pstack8
 
-.subckt startup vdd vss vbp vbn
+.subckt startup vdd vss vbp vbn pd
 
 * LEAKER
 * It sources into vbn and never draws from vbp, so the core's PMOS diode, and
@@ -40,9 +40,18 @@ xck k vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * leaker stays off whatever the copy does later.
 xmia eng k vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmib eng k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmra rel eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmrb rel eng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmk k eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* POWER-DOWN
+* pd arms the latch, and the leaker's gate is the NAND of eng and pd's
+* complement, so the armed latch holds the leaker off without a fight.
+xmpda pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpdb pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpdk k pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmra rel eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmrc rel pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmrb rel eng rel_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmrd rel_n pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * WIRE-LOAD ESTIMATES
 cw_k k vss 5f
