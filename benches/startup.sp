@@ -1,6 +1,7 @@
 * snorra start-up from a dead supply at code 15
 .include spice/snorra.spice
 .param ramp = 10u
+.param settle = 400u
 
 * SUPPLY RAMP AND DUT
 * The output drains follow the supply to 0.9 V, as a load on the same rail
@@ -30,16 +31,19 @@ rpd pd 0 1k
 * in the settled state and puts false crossings into the 95 % search.
 .option method=gear
 .csparam ramp_time = {ramp}
+.csparam settle_time = {settle}
+.csparam half_supply = {vdd / 2}
 
 .save i(vout1) i(vout2) i(vout3) i(vout4)
 .save @m.xdut.xstart.xml.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xstart.xmsb.msky130_fd_pr__nfet_01v8[id] v(xdut.xstart.eng)
 .save @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * Run 400 us past the ramp's end in 4000 print steps, so the step follows
-* the run length at every ramp.
-let stop_time = ramp_time + 400u
+* the run length at every ramp. The mismatch samples settle for less.
+let stop_time = ramp_time + settle_time
 let print_step = stop_time / 4000
 let end_time = stop_time - 1u
 tran $&print_step $&stop_time uic
@@ -100,10 +104,20 @@ meas tran core_pmos find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&e
 meas tran threshold find @m.xdut.xstart.xmnt.msky130_fd_pr__nfet_01v8[id] at=$&end_time
 let release_ratio = 0.5 * abs(core_pmos) / abs(threshold)
 
+* RE-ARM MARGIN
+* The core current (MP2's) is read at the last fall of eng, which is the
+* release. Released, the latch re-arms once the copy falls to the sink, so
+* the core current at re-arm is twice the sink's running current.
+meas tran release_time when v(xdut.xstart.eng) = half_supply fall=last
+meas tran core_release find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&release_time
+meas tran sink find @m.xdut.xstart.xmsb.msky130_fd_pr__nfet_01v8[id] at=$&end_time
+let rearm_ratio = abs(core_release) / (2 * abs(sink))
+
 echo "t95_us = $&t95_us"
 echo "final_na = $&final_na"
 echo "leak_na = $&leak_na"
 echo "peak_ratio = $&peak_ratio"
 echo "release_ratio = $&release_ratio"
+echo "rearm_ratio = $&rearm_ratio"
 .endc
 .end

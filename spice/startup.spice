@@ -22,25 +22,42 @@ xm8 d g n7 b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xml ls rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmlb vbn vss ls vdd startup_pstack8
 
-* RELEASE DECISION
-* The copy is half of MP2 (same length, half the width) and pulls k up. The
-* threshold is a copy of MN1 at about 1/32 of its current and pulls k down.
-* MN1 carries the leaker's current too, so the engaged leaker raises the
-* threshold and k trips once MN2 carries about 1/16 of the leaker's current.
-* Running, the copy could carry about 16 times the threshold, and the branch
-* draws only the threshold current (2 to 4 nA).
+* RELEASE AND RE-ARM
+* The copy is half of MP2 (same length, half the width) and pulls k up. While
+* the latch is armed, k is pulled down by the threshold, a copy of MN1 at
+* about 1/32 of its current. MN1 carries the leaker's current too, so the
+* engaged leaker raises the threshold and k trips once MN2 carries about 1/16
+* of the leaker's current. Released, the threshold is steered to vdd, where it
+* draws 2 to 4 nA, so its margin against the copy can still be measured.
 xmca c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb k vbp c1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnt k vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnt kt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnts k eng kt vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmntd vdd eng_b kt vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* RE-ARM SINK
+* Released, the latch swaps the threshold for the sink, 1/160 of MN1, so it
+* re-arms once the core falls to about 2 % of its final current. The sink's
+* gate follows vbn through xmsh while k is high and is held on the sink's own
+* 170 fF of gate once k falls, so a core that dies in a supply dip does not
+* take the sink with it.
+xmsa ks h ks2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsb ks2 h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* w = 2 so that the switch still conducts with its gate at a dipped supply
+xmss k rel ks vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l = 8 slows the hold's leak into a collapsing vbn
+xmsh h k vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
 * 50 fF holds k low against coupling from vdd during a 1 us ramp
 xck k vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * LATCH
-* Once k trips, eng falls and xmk holds k at vdd, so rel stays at vdd and the
-* leaker stays off whatever the copy does later.
+* No keeper holds k: the state lives in the comparison, so a core that dies
+* while the supply stays up re-arms the latch.
 xmia eng k vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmib eng k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmk k eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmic eng_b eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmid eng_b eng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * POWER-DOWN
 * pd arms the latch, and the leaker's gate is the NAND of eng and pd's
