@@ -13,6 +13,7 @@ module logic_reset_tb;
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
+  logic       pd = 1'bx;
   logic [4:0] fuse = 5'bx;
   logic       cmp;
   logic [4:0] code;
@@ -26,13 +27,13 @@ module logic_reset_tb;
 
   // STEP_NS raised to 1 us, as in logic_tb: supply and drains are constant.
   snorra_model #(.STEP_NS(1000.0)) model (
-    .code, .th, .vdd(1.8), .temp(27.0),
+    .code, .th, .pd, .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1, .iout2(), .iout3(), .iout4()
   );
 
   logic_comparator comparator (
-    .sunk_na(iout1), .tester_na, .enable(cmp_en), .reset(cmp_rst), .out(decision)
+    .sunk_na(iout1), .tester_na, .enable(cmp_en), .reset(cmp_rst), .pd, .out(decision)
   );
 
   assign cmp = scramble ? 1'bx : decision;
@@ -119,7 +120,7 @@ module logic_reset_tb;
     #25 sample("after start fell");
   endtask
 
-  // Before the reset is asserted, start and cmp go unknown for a few
+  // Before the reset is asserted, start, pd and cmp go unknown for a few
   // microseconds with no clock edge in between, and the clock goes unknown
   // while reset holds.
   task automatic reset_in(input int stop, input real offset, input real current_na);
@@ -133,6 +134,7 @@ module logic_reset_tb;
       @(posedge clk);
     #(offset - 5.0);
     start = 1'bx;
+    pd = 1'bx;
     scramble = 1'b1;
     #5 rst_n = 1'b0;
     #0.001 sample("as reset is asserted");
@@ -140,11 +142,48 @@ module logic_reset_tb;
     #20 clock_on = 1'b0;
     #(2 * PERIOD) clock_on = 1'b1;
     start = 1'b0;
+    pd = 1'b0;
     scramble = 1'b0;
     repeat (2) @(negedge clk);
     #25 rst_n = 1'b1;
     reset_cases++;
     search(current_na + 7.0, 5'(stop));
+  endtask
+
+  // pd rises in step `stop` and stays high through a reset and its
+  // release, start rises again under pd, and pd falls only after start.
+  task automatic reset_under_pd(input int stop, input real current_na);
+    tester_na = current_na;
+    fuse = 5'(stop * 5 + 2);
+    @(negedge clk);
+    #10 start = 1'b1;
+    @(posedge clk);
+    run_steps(stop);
+    if (stop == HELD)
+      @(posedge clk);
+    #25 pd = 1'b1;
+    repeat (2) begin
+      @(posedge clk);
+      #25 sample("under pd");
+    end
+
+    #40 rst_n = 1'b0;
+    start = 1'b0;
+    repeat (2) @(negedge clk);
+    #25 rst_n = 1'b1;
+    reset_cases++;
+
+    @(negedge clk);
+    #10 start = 1'b1;
+    repeat (3) begin
+      @(posedge clk);
+      #25 sample("started under pd");
+    end
+    start = 1'b0;
+    @(posedge clk);
+    #25 pd = 1'b0;
+    @(posedge clk);
+    search(current_na - 9.0, 5'(stop + 11));
   endtask
 
   task automatic report();
@@ -166,6 +205,7 @@ module logic_reset_tb;
     // clock and start still unknown in reset
     #(2 * PERIOD) clock_on = 1'b1;
     #(3 * PERIOD) start = 1'b0;
+    pd = 1'b0;
     scramble = 1'b0;
     @(negedge clk);
     #25 rst_n = 1'b1;
@@ -177,6 +217,11 @@ module logic_reset_tb;
       reset_in(stop, 25.0, 80.0 + 5.0 * stop);
       reset_in(stop, 75.0, 60.0);
     end
+
+    // reset with pd held high through it
+    reset_under_pd(0, 95.0);
+    reset_under_pd(5, 110.0);
+    reset_under_pd(HELD, 75.0);
 
     report();
   end

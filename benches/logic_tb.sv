@@ -4,7 +4,8 @@
 
 // Behavioural trim comparator on output 1. Its decision is unknown while in
 // reset and settles SETTLE after release, so a decision read in the wrong
-// half of the clock reaches the search as X.
+// half of the clock reaches the search as X. Under pd it is held low, as the
+// macro's comparator is.
 module logic_comparator #(
   parameter real SETTLE = 5.0
 ) (
@@ -12,14 +13,17 @@ module logic_comparator #(
   input  real  tester_na,
   input  logic enable,
   input  logic reset,
+  input  logic pd,
   output logic out
 );
 
   logic decision;
 
   always @* begin
-    if (enable === 1'b0)
+    if (enable === 1'b0 || pd === 1'b1)
       decision = 1'b0;
+    else if (pd !== 1'b0)
+      decision = 1'bx;
     else if (enable === 1'b1 && reset === 1'b0)
       decision = sunk_na < tester_na;
     else
@@ -41,6 +45,7 @@ module logic_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       start = 1'b0;
+  logic       pd = 1'b0;
   logic [4:0] fuse = 5'd0;
   logic       cmp;
   logic [4:0] code;
@@ -55,13 +60,13 @@ module logic_tb;
   // held constant here, so the dynamic terms stay at zero and a finer step
   // only costs run time.
   snorra_model #(.STEP_NS(1000.0)) model (
-    .code, .th, .vdd(1.8), .temp(27.0),
+    .code, .th, .pd, .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1, .iout2(), .iout3(), .iout4()
   );
 
   logic_comparator comparator (
-    .sunk_na(iout1), .tester_na, .enable(cmp_en), .reset(cmp_rst), .out(cmp)
+    .sunk_na(iout1), .tester_na, .enable(cmp_en), .reset(cmp_rst), .pd, .out(cmp)
   );
 
   // A second model instance, driven only by the testbench, gives the
@@ -71,7 +76,7 @@ module logic_tb;
   real        reference_na;
 
   snorra_model #(.STEP_NS(1000.0)) reference (
-    .code(reference_code), .th(reference_th), .vdd(1.8), .temp(27.0),
+    .code(reference_code), .th(reference_th), .pd(1'b0), .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1(reference_na), .iout2(), .iout3(), .iout4()
   );
@@ -254,6 +259,77 @@ module logic_tb;
     search(next_na, 5'(stop * 5 + 1));
   endtask
 
+  // POWER-DOWN
+  real  pd_width;
+  event pd_pulse;
+
+  always @(pd_pulse) begin
+    pd = 1'b1;
+    #(pd_width) pd = 1'b0;
+  end
+
+  task automatic check_aborted(input string what, input logic reset_high);
+    check({what, ": done"}, done, 1'b1);
+    check({what, ": fail"}, fail, 1'b1);
+    check({what, ": code"}, code, kept);
+    check({what, ": th"}, th, 1'b0);
+    check({what, ": cmp_en"}, cmp_en, 1'b0);
+    check({what, ": cmp_rst"}, cmp_rst, reset_high);
+  endtask
+
+  // pd rises `offset` microseconds into step `stop` for `width`
+  // microseconds. A running search ends at the next rising edge with done
+  // and fail high and the bits kept before that step; the held result does
+  // not move. Start then falls and a fresh search must pass.
+  task automatic pd_in(input int stop, input real offset, input real width, input real current_na, input real next_na);
+    string name;
+    name = $sformatf("pd in step %0d at %0.0f us for %0.0f us", stop, offset, width);
+    search_until(current_na, 5'(stop * 5 + 6), stop, offset);
+    pd_width = width;
+    -> pd_pulse;
+
+    if (stop == HELD) begin
+      repeat (3) @(posedge clk);
+      #25 check_result({name, ", held result"}, current_na);
+    end else begin
+      // After the reset-only step cmp_rst falls half a clock late, as
+      // in an abort by start.
+      @(posedge clk);
+      #25 check_aborted(name, stop == 0);
+      #50 check({name, ": late cmp_rst"}, cmp_rst, 1'b0);
+      repeat (3) @(posedge clk);
+      #25 check_aborted({name, ", held"}, 1'b0);
+    end
+    wait (pd === 1'b0);
+    end_search(name);
+    search(next_na, 5'(stop * 3 + 4));
+  endtask
+
+  // pd already high when start is first seen ends the search after the
+  // reset-only step.
+  task automatic pd_at_start(input real current_na, input real next_na);
+    string name;
+    name = "pd high as start rises";
+    tester_na = current_na;
+    fuse = 5'd13;
+    kept = 5'd0;
+    @(negedge clk);
+    #10 check_idle({name, ", before start"});
+    pd_width = 200.0;
+    -> pd_pulse;
+    #1 start = 1'b1;
+
+    @(posedge clk);
+    #25 check({name, ": step 0 cmp_en"}, cmp_en, 1'b1);
+    check({name, ": step 0 done"}, done, 1'b0);
+    @(posedge clk);
+    #25 check_aborted(name, 1'b1);
+    #50 check({name, ": late cmp_rst"}, cmp_rst, 1'b0);
+    wait (pd === 1'b0);
+    end_search(name);
+    search(next_na, 5'd22);
+  endtask
+
   task automatic reset_in(input int stop, input real offset, input real current_na, input real next_na);
     string name;
     name = $sformatf("reset in step %0d at %0.0f us", stop, offset);
@@ -325,6 +401,13 @@ module logic_tb;
     // start dropped in every step, then a fresh search
     for (int stop = 0; stop <= HELD; stop++)
       abort_in(stop, (stop % 2) ? 75.0 : 25.0, code_na[20] + 0.2 * lsb_na, code_na[stop * 3] + 0.35 * lsb_na);
+
+    // pd in every step, across two edges and between two edges
+    for (int stop = 0; stop <= HELD; stop++) begin
+      pd_in(stop, 25.0, 250.0, code_na[27] + 0.2 * lsb_na, code_na[stop * 3 + 2] + 0.4 * lsb_na);
+      pd_in(stop, 60.0, 20.0, code_na[27] + 0.2 * lsb_na, code_na[29 - stop * 3] + 0.6 * lsb_na);
+    end
+    pd_at_start(code_na[9] + 0.1 * lsb_na, code_na[18] + 0.3 * lsb_na);
 
     // reset in every step and both halves, then a fresh search
     for (int stop = 0; stop <= HELD; stop++) begin

@@ -27,6 +27,7 @@ module model_tb;
   ) model (
     .code   (code),
     .th     (1'b0),
+    .pd     (1'b0),
     .vdd    (`CORNER_VDD),
     .temp   (`CORNER_TEMP),
     .drain1 (0.9),

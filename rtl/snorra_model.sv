@@ -32,10 +32,17 @@ module snorra_model #(
   parameter real ZF_HZ      = 1.0e5,
   parameter real PF_HZ      = 1.0e5,
 
+  // WAKE-UP
+  // Provisional: t95 of the start-up bench after a 10 us ramp at tt, from
+  // signoff sim signoff/snorra.toml startup --corner tt --samples 0 of
+  // 2026-12-26, 00:57 UTC. The pd deck's wake_time at tt will replace it.
+  parameter real WAKE_US = 91.9,
+
   parameter real STEP_NS = 10.0     // update step of the two dynamic terms
 ) (
   input  logic [4:0] code,
   input  logic       th,
+  input  logic       pd,
   input  real        vdd,
   input  real        temp,    // junction temperature, C
   input  real        drain1,  // output drain voltages, V
@@ -101,10 +108,20 @@ module snorra_model #(
     return -F_NA_PER_V * (1.0 + PF_HZ / ZF_HZ) * (supply - lag);
   endfunction
 
+  // POWER-DOWN
+  // The outputs are zero while pd is high and for WAKE_US after it falls.
+  // The inertial delay drops a low pulse on pd shorter than WAKE_US, so a
+  // second pd restarts the wake-up. Power-on is not modelled: the outputs
+  // start at once when pd starts low. While pd is unknown they are zero.
+  logic asleep, awake;
+
+  assign #(0.0, WAKE_US * 1000.0) asleep = (pd === 1'b1);
+  assign awake = (pd === 1'b0) && (asleep !== 1'b1);
+
   // OUTPUTS
-  assign iout1 = master_na * (1.0 + ERROR_1) + admittance_na(drain1, drain_lag[1]) + feedthrough_na(vdd, vdd_lag);
-  assign iout2 = master_na * (1.0 + ERROR_2) + admittance_na(drain2, drain_lag[2]) + feedthrough_na(vdd, vdd_lag);
-  assign iout3 = master_na * (1.0 + ERROR_3) + admittance_na(drain3, drain_lag[3]) + feedthrough_na(vdd, vdd_lag);
-  assign iout4 = master_na * (1.0 + ERROR_4) + admittance_na(drain4, drain_lag[4]) + feedthrough_na(vdd, vdd_lag);
+  assign iout1 = awake ? master_na * (1.0 + ERROR_1) + admittance_na(drain1, drain_lag[1]) + feedthrough_na(vdd, vdd_lag) : 0.0;
+  assign iout2 = awake ? master_na * (1.0 + ERROR_2) + admittance_na(drain2, drain_lag[2]) + feedthrough_na(vdd, vdd_lag) : 0.0;
+  assign iout3 = awake ? master_na * (1.0 + ERROR_3) + admittance_na(drain3, drain_lag[3]) + feedthrough_na(vdd, vdd_lag) : 0.0;
+  assign iout4 = awake ? master_na * (1.0 + ERROR_4) + admittance_na(drain4, drain_lag[4]) + feedthrough_na(vdd, vdd_lag) : 0.0;
 
 endmodule

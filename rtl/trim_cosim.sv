@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module trim_cosim (
-  input  logic [8:0] din,
+  input  logic [9:0] din,
   output logic [9:0] dout
 );
 
@@ -15,7 +15,8 @@ module trim_cosim (
     .rst_n   (din[1]),
     .start   (din[2]),
     .cmp     (din[3]),
-    .fuse    (din[8:4]),
+    .pd      (din[4]),
+    .fuse    (din[9:5]),
     .code    (code),
     .th      (th),
     .cmp_en  (cmp_en),

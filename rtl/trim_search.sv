@@ -7,6 +7,7 @@ module trim_search (
   input  logic       rst_n,
   input  logic       start,
   input  logic       cmp,
+  input  logic       pd,
   input  logic [4:0] fuse,
   output logic [4:0] code,
   output logic       th,
@@ -50,6 +51,23 @@ module trim_search (
   assign keep        = running && step >= FIRST_TRIAL && cmp;
   assign next_result = keep ? (result | trial_bit(step)) : result;
 
+  // POWER-DOWN CAPTURE
+  // pd sets pd_seen at once, so a pulse that falls between two clock edges
+  // still ends the search: the core needs tens of microseconds to wake, and
+  // the comparator reads low until it does. Each rising edge with pd low
+  // clears it, and it is read only in a running search, so it has no reset.
+  logic pd_seen;
+  logic abort;
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd)
+      pd_seen <= 1'b1;
+    else
+      pd_seen <= 1'b0;
+  end
+
+  assign abort = running && pd_seen;
+
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -71,6 +89,12 @@ module trim_search (
       step      <= PULL;
       result    <= 5'd0;
       code_held <= step_code(PULL, 5'd0);
+    end else if (abort) begin
+      // The decision read at this edge is dropped with the search.
+      running   <= 1'b0;
+      done      <= 1'b1;
+      fail      <= 1'b1;
+      code_held <= result;
     end else if (running) begin
       if (step == CHECK_ZERO && !cmp)
         fail <= 1'b1;
@@ -102,7 +126,7 @@ module trim_search (
   // gating the clock. In the reset-only step it stays high into the next one.
   logic next_running;
 
-  assign next_running = start && (!active || (running && step != LAST_TRIAL));
+  assign next_running = start && (!active || (running && !abort && step != LAST_TRIAL));
   assign cmp_rst      = rise_toggle ^ fall_toggle;
 
   always_ff @(posedge clk or negedge rst_n) begin

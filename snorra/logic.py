@@ -15,8 +15,8 @@ RESET_TEST = Path("benches/logic_reset_tb.sv")
 # Each run is a top module, its sources and the cases that it must report.
 BENCH_RUN = {"top": "logic_tb", "sources": [SEARCH, MODEL, BENCH]}
 RESET_RUN = {"top": "logic_reset_tb", "sources": [SEARCH, MODEL, BENCH, RESET_TEST]}
-BENCH_CASES = 132
-RESET_CASES = 19
+BENCH_CASES = 151
+RESET_CASES = 22
 
 
 def whole_number(name, value):

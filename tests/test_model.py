@@ -82,7 +82,9 @@ def test_model_step_responses(tmp_path):
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    values = model.read_measures(run.stdout, ["rest", "drain_jump", "drain_settled", "supply_jump", "supply_settled"])
+    names = ["rest", "drain_jump", "drain_settled", "supply_jump", "supply_settled",
+             "pd_high", "wake_early", "wake_late", "restart_early", "restart_late"]
+    values = model.read_measures(run.stdout, names)
 
     # Y(s) = g (1 + s/z) / (1 + s/p) jumps by g p/z and settles at g, in nA per volt.
     assert values["drain_jump"] == pytest.approx(0.1 * 0.4 * 1e6 / 3e3, rel=1e-3)
@@ -90,3 +92,11 @@ def test_model_step_responses(tmp_path):
     # F(s) - f jumps by -f (p_f/z_f + 1) and settles at zero, because the static part is in I_unit.
     assert values["supply_jump"] == pytest.approx(0.1 * 0.8 * (9e3 / 140 - 1), rel=1e-3)
     assert values["supply_settled"] == pytest.approx(0, abs=1e-6)
+    # WAKE_US is 50 in the testbench: zero at once under pd, still zero 45 us after pd falls and back at 55 us,
+    # also when a second pd comes before the wake-up ends.
+    assert values["rest"] > 50
+    assert values["pd_high"] == 0
+    assert values["wake_early"] == 0
+    assert values["wake_late"] == pytest.approx(0, abs=1e-6)
+    assert values["restart_early"] == 0
+    assert values["restart_late"] == pytest.approx(0, abs=1e-6)

@@ -6,6 +6,7 @@ module model_step_tb;
 
   real drain = 0.9;
   real vdd = 1.8;
+  logic pd = 1'b0;
   real iout [1:4];
 
   snorra_model #(
@@ -14,10 +15,12 @@ module model_step_tb;
     .P_HZ       (1.0e6),
     .F_NA_PER_V (0.8),
     .ZF_HZ      (-140.0),
-    .PF_HZ      (9.0e3)
+    .PF_HZ      (9.0e3),
+    .WAKE_US    (50.0)
   ) model (
     .code   (5'd15),
     .th     (1'b0),
+    .pd     (pd),
     .vdd    (vdd),
     .temp   (27.0),
     .drain1 (drain),
@@ -48,6 +51,21 @@ module model_step_tb;
     vdd = 1.9;
     #1 $display("supply_jump = %.9g", iout[1] - rest);
     #(2.0e6) $display("supply_settled = %.9g", iout[1] - rest);
+
+    // POWER-DOWN
+    pd = 1'b1;
+    #1 $display("pd_high = %.9g", iout[1]);
+    #(100.0e3) pd = 1'b0;
+    #(45.0e3) $display("wake_early = %.9g", iout[1]);
+    #(10.0e3) $display("wake_late = %.9g", iout[1] - rest);
+
+    // A second pd before the wake-up ends restarts it.
+    pd = 1'b1;
+    #(10.0e3) pd = 1'b0;
+    #(30.0e3) pd = 1'b1;
+    #(5.0e3) pd = 1'b0;
+    #(45.0e3) $display("restart_early = %.9g", iout[1]);
+    #(10.0e3) $display("restart_late = %.9g", iout[1] - rest);
     $finish;
   end
 

@@ -10,6 +10,7 @@ module trim_search_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       start = 1'b0;
+  logic       pd = 1'b0;
   logic [4:0] fuse = 5'd0;
   logic       cmp;
   logic [4:0] code;
@@ -189,6 +190,35 @@ module trim_search_tb;
     @(posedge clk);
     #25 expect_idle("after an aborted search");
 
+    // pd from trial 2 to trial 4 ends the search at the end of trial 2
+    // with the MSB kept
+    tester_lsb = 20.2;
+    fuse = 5'd6;
+    pd_abort(4, 5.0, 290.0, 16);
+
+    // a pd pulse inside trial 3 that falls before the next edge
+    pd_abort(5, 60.0, 20.0, 16);
+
+    // pd in the held result changes nothing
+    @(negedge clk);
+    #10 start = 1'b1;
+    repeat (STEPS + 1) @(posedge clk);
+    #5 pd = 1'b1;
+    repeat (2) @(posedge clk);
+    #25 expect_equal("done with pd in the held result", done, 1);
+    expect_equal("fail with pd in the held result", fail, 0);
+    expect_equal("code with pd in the held result", code, 20);
+    pd = 1'b0;
+    start = 1'b0;
+    @(posedge clk);
+    #25 expect_idle("after pd in the held result");
+
+    // pd while idle changes nothing
+    pd = 1'b1;
+    repeat (2) @(posedge clk);
+    #25 expect_idle("pd while idle");
+    pd = 1'b0;
+
     if (cases == 0) begin
       failures++;
       $display("FAIL no cases were read");
@@ -198,6 +228,28 @@ module trim_search_tb;
     $display("unknown_outputs = %0d", unknowns);
     $finish;
   end
+
+  // pd rises `offset` us into step `stop` for `width` us. The next rising
+  // edge ends the search with done and fail high and the bits kept before.
+  task automatic pd_abort(input int stop, input real offset, input real width, input int want_code);
+    @(negedge clk);
+    #10 start = 1'b1;
+    repeat (stop + 1) @(posedge clk);
+    #(offset) pd = 1'b1;
+    #(width) pd = 1'b0;
+    if (offset + width < PERIOD)
+      @(posedge clk);
+    #25;
+    expect_equal($sformatf("done after pd in step %0d", stop), done, 1);
+    expect_equal($sformatf("fail after pd in step %0d", stop), fail, 1);
+    expect_equal($sformatf("code after pd in step %0d", stop), code, want_code);
+    expect_equal($sformatf("th after pd in step %0d", stop), th, 0);
+    expect_equal($sformatf("cmp_en after pd in step %0d", stop), cmp_en, 0);
+    expect_equal($sformatf("cmp_rst after pd in step %0d", stop), cmp_rst, 0);
+    start = 1'b0;
+    @(posedge clk);
+    #25 expect_idle($sformatf("after pd in step %0d", stop));
+  endtask
 
   // Start and fuse are driven unknown while reset is asserted.
   task automatic drive_inputs_unknown();
