@@ -10,7 +10,7 @@ LAYOUTS := trim_dac out_mirrors
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PNGS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all deps layout pngs plots test pytest signoff trim ramps crossings clean
+.PHONY: all deps layout pngs plots test pytest signoff trim trim-pd ramps crossings clean
 
 all: build/rtl/trim_cosim.vvp layout
 
@@ -78,6 +78,18 @@ signoff-%: all deps
 # WHOLE-CIRCUIT TRIM AT TYPICAL
 trim: all deps
 	$(SIGNOFF) sim signoff/snorra.toml trim --corner tt --samples 0 --out build/signoff/trim
+
+# WHOLE-CIRCUIT TRIM WITH A PD PULSE
+# Outside CI. pd is high from the start of trial 2 to the end of trial 4,
+# so the search must end with fail high. The searched code is then wrong on
+# purpose, so signoff sim reports main_tt and search as missed and exits
+# non-zero. Read code and fail from its first line.
+PD_RISE_US ?= 655
+PD_FALL_US ?= 945
+
+trim-pd: all deps
+	$(SIGNOFF) sim signoff/snorra.toml trim --corner tt --samples 0 \
+		--at pd_rise_us=$(PD_RISE_US) --at pd_fall_us=$(PD_FALL_US) --out build/signoff/trim_pd
 
 # RECORDED SWEEPS OUTSIDE CI
 ramps: all deps

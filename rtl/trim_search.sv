@@ -44,13 +44,6 @@ module trim_search (
     endcase
   endfunction
 
-  // DECISION
-  logic       keep;
-  logic [4:0] next_result;
-
-  assign keep        = running && step >= FIRST_TRIAL && cmp;
-  assign next_result = keep ? (result | trial_bit(step)) : result;
-
   // POWER-DOWN CAPTURE
   // pd sets pd_seen at once, so a pulse that falls between two clock edges
   // still ends the search: the core needs tens of microseconds to wake, and
@@ -67,6 +60,13 @@ module trim_search (
   end
 
   assign abort = running && pd_seen;
+
+  // DECISION
+  logic       keep;
+  logic [4:0] next_result;
+
+  assign keep        = running && step >= FIRST_TRIAL && cmp;
+  assign next_result = keep ? (result | trial_bit(step)) : result;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin

@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import CODES, MeasureError, code_from_levels, code_staircase, command_bench, read_measures, trim_figures
+from .measure import (CODES, MeasureError, code_from_levels, code_staircase, command_bench, finite_number, read_measures,
+                      trim_figures)
 
 ROOT = Path.cwd()
 VVP = Path("build/rtl/trim_cosim.vvp")
@@ -25,7 +26,29 @@ STOP = SWEEP_START + CODES * CODE_STEP
 PINS = ["t0", "t1", "t2", "t3", "t4", "th", "cmp_en", "cmp_rst"]
 
 
-def deck(header, netlist, vdd, tester_na):
+def pd_source(vdd, pulse):
+    """The tester's pd: held low, or high between the two times of pulse (seconds)."""
+    if pulse is None:
+        return "vpd pd_tester 0 0"
+    rise, fall = pulse
+    return f"vpd pd_tester 0 pwl 0 0 {rise:.7g} 0 {rise + 1e-6:.7g} {vdd} {fall:.7g} {vdd} {fall + 1e-6:.7g} 0"
+
+
+def pd_pulse(environment):
+    """The pd pulse asked for with --at pd_rise_us=... --at pd_fall_us=..., or None."""
+    names = ("SIGNOFF_PD_RISE_US", "SIGNOFF_PD_FALL_US")
+    given = [name for name in names if name in environment]
+    if not given:
+        return None
+    if len(given) != 2:
+        raise MeasureError("a pd pulse needs both pd_rise_us and pd_fall_us")
+    rise, fall = (finite_number(name, environment[name]) * 1e-6 for name in names)
+    if not 0 < rise < fall < SAMPLE_CODE:
+        raise MeasureError(f"the pd pulse must rise after 0 and fall after it rises and before {SAMPLE_CODE * 1e6:g} us")
+    return rise, fall
+
+
+def deck(header, netlist, vdd, tester_na, pulse=None):
     lines = [
         "* snorra trim search and code sweep",
         f'.include "{header}"',
@@ -38,10 +61,12 @@ def deck(header, netlist, vdd, tester_na):
         "vout2 iout2 0 0.9",
         "vout3 iout3 0 0.9",
         "vout4 iout4 0 0.9",
-        "rpd pd 0 1k",
         "",
         "* TESTER",
         "* It forces its current into the pad until start falls, then holds the pad at 0.9 V and measures.",
+        "* Its pd drives the macro and the logic through one kit buffer, and is held low through trim.",
+        pd_source(vdd, pulse),
+        "xbuffer_pd pd_tester 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2",
         "cpad iout1 0 2p",
         f"vforce_on force_on 0 pwl 0 {vdd} {START_FALL:.7g} {vdd} {START_FALL + 1e-6:.7g} 0",
         f"vmeasure_on measure_on 0 pwl 0 0 {START_FALL:.7g} 0 {START_FALL + 1e-6:.7g} {vdd}",
@@ -59,12 +84,12 @@ def deck(header, netlist, vdd, tester_na):
         "* TRIM LOGIC",
         "* The RTL runs in Icarus and reaches the macro through kit buffers in both directions.",
         "xbuffer_cmp cmp_out 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_2",
-        "aadc [clock reset_n start cmp_logic fuse0 fuse1 fuse2 fuse3 fuse4] "
-        "[d_clock d_reset_n d_start d_cmp d_fuse0 d_fuse1 d_fuse2 d_fuse3 d_fuse4] to_logic",
-        "* d_cosim lists a vector's bits from the top down, so din[8] comes first and dout[9] first.",
+        "aadc [clock reset_n start cmp_logic pd fuse0 fuse1 fuse2 fuse3 fuse4] "
+        "[d_clock d_reset_n d_start d_cmp d_pd d_fuse0 d_fuse1 d_fuse2 d_fuse3 d_fuse4] to_logic",
+        "* d_cosim lists a vector's bits from the top down, so din[9] comes first and dout[9] first.",
         "* One threshold, because a band between two lets Icarus see a slow clock edge rise twice.",
         f".model to_logic adc_bridge in_low={0.5 * vdd:.4g} in_high={0.5 * vdd:.4g} rise_delay=10n fall_delay=10n",
-        "alogic [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp d_start d_reset_n d_clock] "
+        "alogic [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_pd d_cmp d_start d_reset_n d_clock] "
         "[d_fail d_done d_cmp_rst d_cmp_en d_th d_t4 d_t3 d_t2 d_t1 d_t0] trim_logic",
         '.model trim_logic d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"]',
         "adac [d_t0 d_t1 d_t2 d_t3 d_t4 d_th d_cmp_en d_cmp_rst d_done d_fail] "
@@ -95,12 +120,12 @@ def deck(header, netlist, vdd, tester_na):
     return "\n".join(lines)
 
 
-def run(folder, header, netlist, vdd, tester_na):
+def run(folder, header, netlist, vdd, tester_na, pulse=None):
     """Run the bench in folder and return its figures."""
     if not VVP.exists():
         raise MeasureError(f"{VVP} is missing: run make first")
     shutil.copy(VVP, folder / "trim_cosim.vvp")
-    (folder / "trim.sp").write_text(deck(header, netlist, vdd, tester_na))
+    (folder / "trim.sp").write_text(deck(header, netlist, vdd, tester_na, pulse))
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "trim.log").write_text(log)
@@ -129,7 +154,7 @@ def measure(environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
     tester_na = float(environment.get("SIGNOFF_ITEST_NA", "100"))
-    return run(folder, header, netlist, vdd, tester_na)
+    return run(folder, header, netlist, vdd, tester_na, pd_pulse(environment))
 
 
 def main():

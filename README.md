@@ -196,6 +196,11 @@ to see start, one reset-only step, the code 0 and code 31 checks, and five
 trials. When done rises, the tester reads t0 to t4 and fail. A part with fail
 high is rejected.
 
+The tester holds pd low from power-up until it has read done and fail. pd
+seen during a search ends it at the next rising clock edge with done and
+fail high, because the comparator reads low under pd and the search would
+otherwise return a wrong code as good.
+
 The tester then drops start and keeps the clock running for at least one more
 rising edge, which clears done and fail and returns the code pins to the fuses.
 It programs the fuses with the code and measures each output with its pad held

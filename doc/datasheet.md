@@ -35,11 +35,12 @@ macro.
 | rst_n | input | asynchronous reset, low active |
 | start | input | a rising level starts a search, and the result is held while it stays high |
 | cmp | input | cmp_out of the macro |
+| pd | input | the macro's pd: ends a running search with fail high |
 | fuse[4:0] | input | the blown code |
 | code[4:0] | output | to t0 to t4: the fuse code outside a search |
 | th, cmp_en, cmp_rst | output | to the macro's pins of the same names |
 | done | output | the search has ended and code holds its result |
-| fail | output | the code 0 or the code 31 check failed |
+| fail | output | the code 0 or the code 31 check failed, or pd rose during the search |
 
 ## Modes
 
@@ -57,6 +58,11 @@ start at least 200 us later. The search then takes nine rising clock edges:
 one to see start, one reset-only step that pulls the pad back from the
 tester's clamp, the code 0 and code 31 checks, and five trials. When done
 rises, the tester reads t0 to t4 and fail. A part with fail high is rejected.
+
+The tester holds pd low from power-up until it has read done and fail. pd
+seen during a search ends it at the next rising clock edge with done and
+fail high, because the comparator reads low under pd and the search would
+otherwise return a wrong code as good.
 
 The tester then drops start and keeps the clock running for at least one more
 rising edge, which clears done and fail and returns the code pins to the
@@ -79,6 +85,9 @@ F(s) = f (1 - s/z_f) / (1 + s/p_f)
 ```
 
 with ideal binary weights, so a DAC that is wired wrongly disagrees with it.
+While pd is high every output is zero, and the outputs return at once
+WAKE_US after pd falls. WAKE_US is provisional (the start-up bench's t95 at
+tt) until the pd deck measures the wake-up.
 The static supply feedthrough is carried by a_v, so only F(s) - f is added.
 The model bench fits every parameter at the corner from block runs:
 

@@ -51,24 +51,32 @@ run-time copy that asks for two, which the rest of the flow uses too
 (`NUM_CORES`). The flow's `make lvs` fails as installed and is not run, so
 the routed block has no LVS.
 
-Results of `signoff sim` of the flow bench on a scratch configuration that
-holds the bench entry (2026-12-25, 18:32 UTC), on the routed layout with the
-flow's OpenRCX parasitics. The whole run took 2 min 6 s on two threads.
+Results of `signoff sim signoff/snorra.toml flow` (2026-12-26, 01:02 UTC),
+on the routed layout with the flow's OpenRCX parasitics, after pd joined
+the inputs. The whole run took 1 min 30 s on two threads.
 
 | figure | result |
 |---|---|
 | violations | 0 |
-| setup_slack_slow_ns | 29997.46 |
-| hold_slack_slow_ns | 0.210 |
-| setup_slack_fast_ns | 29999.24 |
-| hold_slack_fast_ns | 0.162 |
+| setup_slack_slow_ns | 29997.43 |
+| hold_slack_slow_ns | 0.234 |
+| setup_slack_fast_ns | 29999.26 |
+| hold_slack_fast_ns | 0.138 |
 
 The worst setup path launches cmp_rst on the falling edge into its output
-budget. The worst hold check at both corners is the removal of rst_n at a
-register. Clock tree synthesis found 19 endpoints short of the hold margin
-and the flow inserted two hold buffers. Routing ended with no DRC error
+budget. The worst hold check at slow is the removal of rst_n at a register,
+and at fast a data hold at a result flop (0.138 ns), followed by the removal
+of pd at pd_seen (0.155 ns). Yosys maps pd_seen to sky130_fd_sc_hd__dfstp_1,
+so pd needs no entry of its own in `flow/trim_search.sdc`. It is timed as a
+tester input like rst_n, and its recovery and removal checks count as setup
+and hold. Clock tree synthesis found 20 endpoints short of the hold margin
+and the flow inserted three hold buffers. Routing ended with no DRC error
 after four router iterations, check_antennas found no violation, and the
 KLayout deck found no marker.
+
+Before pd the same bench gave 29997.46 and 29999.24 ns of setup slack and
+0.210 and 0.162 ns of hold slack at slow and fast, on a scratch
+configuration (2026-12-25, 18:32 UTC).
 
 ## Failure met
 
