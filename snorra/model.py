@@ -110,7 +110,7 @@ def reference_deck(header, netlist, master_v):
     lines = header_lines(header, netlist, "* snorra model: reference and DAC over supply and temperature")
     lines += [
         "xcore vdd 0 vbp vbn vbs bias_core",
-        "xstart vdd 0 vbp vbn startup",
+        "xstart vdd 0 vbp vbn 0 startup",
         "xdac vdd 0 vbs t0 t1 t2 t3 t4 th imaster trim_dac",
         "vsupply vdd 0 {vdd}",
         "* The mirrors' diode voltage at 100 nA stands in for the mirrors.",

@@ -64,7 +64,7 @@ def deck(header, netlist, vdd, tester_na, pulse=None):
         "",
         "* TESTER",
         "* It forces its current into the pad until start falls, then holds the pad at 0.9 V and measures.",
-        "* Its pd drives the macro and the logic through one kit buffer, and is held low through trim.",
+        "* Its pd reaches the macro and the logic through one kit buffer. The procedure holds it low through trim.",
         pd_source(vdd, pulse),
         "xbuffer_pd pd_tester 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2",
         "cpad iout1 0 2p",
