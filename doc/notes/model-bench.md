@@ -61,3 +61,20 @@ and 100 kHz for F.
 With DAC bits 3 and 4 exchanged on the top netlist's DAC instance (the planted
 fault), the macro's nearest code at tt moved to 23 and err_pct read 17.5 %
 (run on a patched copy of the project, same day).
+
+## Start-up port in the reference deck
+
+- Seen: once the start-up block gained its pd port, the model bench stopped
+  at the reference deck with "Too few parameters for subcircuit type
+  startup", and the model and model_feedthrough rows had no value.
+- Cause: the reference deck places the start-up block on its own, and its
+  instance still had the four ports of the first cut.
+- Fix: the instance ties pd to ground. `signoff sim signoff/snorra.toml
+  model --corner tt --samples 0` of 2026-12-26, 01:06 UTC then gave err_pct
+  0.029 % and f over the line slope 0.998, as before.
+
+## Power-down in the model
+
+The model's pd input is tied low in the model bench, so the figures above do
+not depend on it. Its zero output under pd and its wake-up after WAKE_US are
+checked by `tests/test_model.py` on `tests/cases/model_step_tb.sv`.
