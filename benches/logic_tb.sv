@@ -4,8 +4,8 @@
 
 // Behavioural trim comparator on output 1. Its decision is unknown while in
 // reset and settles SETTLE after release, so a decision read in the wrong
-// half of the clock reaches the search as X. Under pd it is held low, as the
-// macro's comparator is.
+// half of the clock reaches the search as X. Under pd it is off and reads
+// low.
 module logic_comparator #(
   parameter real SETTLE = 5.0
 ) (

@@ -14,7 +14,7 @@ Both must be given, and the pulse must end before the code is read at
 
 ## Result
 
-Run: `make trim-pd` on 2026-12-26, 01:00 UTC. The DAC and mirrors are their
+Run: `make trim-pd` on 2026-12-26, 01:09 UTC. The DAC and mirrors are their
 extracted layouts, and the core, start-up and comparator are schematics.
 In these netlists pd reaches only the start-up latch. The core, the
 comparator and the output gates have no pd switches yet, so the comparator
@@ -28,15 +28,15 @@ be repeated once the pd switches are in.
 | fail at 1.35 ms | high | low |
 
 The run without the pulse is `signoff sim signoff/snorra.toml trim --corner
-tt --samples 0` of the same minute, with out_err_pct 0.548 % at the best
-code 15.
+tt --samples 0` of 01:08 UTC the same day, with out_err_pct 0.548 % at the
+best code 15.
 
 pd rose at 655.5 us at the buffer's output, and done and fail rose together
 at 750.7 us, the rising edge that ends trial 2, as cmp_en fell. Only the MSB
 trial was read before that edge, and at tt it reads low, so the held code
 is 0. With the pulse signoff reports main_tt, main_corners and search as
-missed (out_err_pct 29.2 %, code error 15 LSB) and exits
-non-zero, as it must for a wrong code. fuse_follow still reads 0.
+missed (out_err_pct 29.2 %, code error 15 LSB) and exits non-zero, as it
+must for a wrong code. fuse_follow still reads 0.
 
 The times at which done, fail and pd moved come from a copy of the run's
 deck with five more `meas` lines and without the code sweep, run in a

@@ -78,9 +78,11 @@ wrong code. pd seen while a search runs therefore ends it.
 
 fail does not say whether a check failed or pd came, so the tester rejects
 the part in both cases. pd_seen has no reset, because it is read only in a
-running search and the rising edge that starts a search clears it. pd
-falling close to a rising edge can leave pd_seen metastable, but that edge
-has already ended the search, so the next value is never read.
+running search, and the rising edge that starts a search clears it unless
+pd is high. pd falling close to a rising edge can leave pd_seen metastable.
+In a search that edge has already ended it, so the value is never read.
+Only pd falling as start is first seen leaves it open whether the search
+runs or ends after the reset-only step.
 
 ## Comparator reset
 
