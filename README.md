@@ -164,6 +164,7 @@ blocks (`build/gds/`) with Magic. Longer runs are make targets outside CI:
 | `make ramps` | start-up from supply ramps of 1 us to 10 ms at every corner |
 | `make crossings` | each block's shortest bench and the trim bench at the crossing corners |
 | `make plots` | the datasheet's curves (`doc/plot_*.png`) from the plots and model benches at each corner |
+| `make trim-pd` | the trim at typical with pd high from trial 2 to trial 4; the search must end with fail high, and signoff reports the wrong code as missed |
 
 The project needs these tools on the PATH: ngspice 45 with its Icarus
 co-simulation libraries, Icarus Verilog, Magic, Netgen, KLayout's Python
