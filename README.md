@@ -164,6 +164,7 @@ blocks (`build/gds/`) with Magic. Longer runs are make targets outside CI:
 | `make ramps` | start-up from supply ramps of 1 us to 10 ms at every corner |
 | `make crossings` | each block's shortest bench and the trim bench at the crossing corners |
 | `make plots` | the datasheet's curves (`doc/plot_*.png`) from the plots and model benches at each corner |
+| `make trim-pd` | the trim at typical with pd high from trial 2 to trial 4; the search must end with fail high, and signoff reports the wrong code as missed |
 
 The project needs these tools on the PATH: ngspice 45 with its Icarus
 co-simulation libraries, Icarus Verilog, Magic, Netgen, KLayout's Python
@@ -195,6 +196,11 @@ start at least 200 us later. The search then takes nine rising clock edges: one
 to see start, one reset-only step, the code 0 and code 31 checks, and five
 trials. When done rises, the tester reads t0 to t4 and fail. A part with fail
 high is rejected.
+
+The tester holds pd low from power-up until it has read done and fail. pd
+seen during a search ends it at the next rising clock edge with done and
+fail high, because the comparator reads low under pd and the search would
+otherwise return a wrong code as good.
 
 The tester then drops start and keeps the clock running for at least one more
 rising edge, which clears done and fail and returns the code pins to the fuses.
