@@ -9,7 +9,8 @@ vsupply vdd 0 {vdd}
 isum vbs 0 100n
 xdac vdd 0 vbs t0 t1 t2 t3 t4 th imaster_dac trim_dac
 vmaster imaster_dac imaster 0
-xmir 0 imaster iout1 iout2 iout3 iout4 out_mirrors
+xmir 0 imaster iout1 iout2 iout3 iout4 pd out_mirrors
+rpd pd 0 1k
 vout1 iout1 0 0.9
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9

@@ -6,7 +6,8 @@
 * from vdd stands in for it.
 vsupply vdd 0 {vdd}
 iref vdd imaster 100n
-xdut 0 imaster iout1 iout2 iout3 iout4 out_mirrors
+xdut 0 imaster iout1 iout2 iout3 iout4 pd out_mirrors
+rpd pd 0 1k
 vout1 iout1 0 0.9
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9

@@ -24,6 +24,8 @@ set b_base 22.0           ;# first track between the rows
 set c_base 37.0           ;# first track over the top row
 set ring_width 0.6
 set tap_y 21.05           ;# substrate tap between the rows
+set clamp_x -48.0         ;# pd clamp, in the free corner left of the bottom row
+set clamp_y 12.0
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -83,6 +85,10 @@ foreach {cell w l} {out_mirrors_bottom 3 16 out_mirrors_top 8 4} {
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
         [dict create w $w l $l guard 0 topc 0 botc 0 viagate 0]]
 }
+
+load out_mirrors_clamp
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    [dict create w 0.42 l 0.5 guard 0 topc 0]]
 
 load out_mirrors
 box values 0 0 0 0
@@ -207,6 +213,27 @@ foreach net [dict keys $track_ends] {
     rect metal2 [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $half}] [expr {$y + $half}]
 }
 
+# POWER-DOWN CLAMP
+# The generator centres the cell on its box, so the channel sits 0.155 um
+# above the cell origin and the gate contact 0.33 um below it. Source and
+# drain leave sideways before turning, because a straight run down or up
+# would pass within 0.05 um of the gate contact's metal1.
+box values 0 0 0 0
+getcell out_mirrors_clamp child 0 0 parent ${clamp_x}um ${clamp_y}um
+set channel_y [expr {$clamp_y + 0.155}]
+
+rect metal1 [expr {$clamp_x - 1.5}] [expr {$channel_y - 0.21}] [expr {$clamp_x - 0.28}] [expr {$channel_y + 0.21}]
+vwire [expr {$clamp_x - 1.34}] [expr {$channel_y + 0.21}] [expr {$ring_width / 2.0}]
+
+rect metal1 [expr {$clamp_x + 0.28}] [expr {$channel_y - 0.21}] [expr {$clamp_x + 1.5}] [expr {$channel_y + 0.21}]
+vwire [expr {$clamp_x + 1.34}] [expr {$channel_y - 0.21}] [expr {[dict get $track_y imaster] + $wire / 2.0}]
+square via1 [expr {$clamp_x + 1.34}] [dict get $track_y imaster] 0.26
+
+set pd_y [expr {$clamp_y - 0.9}]
+rect metal1 [expr {$clamp_x - 0.23}] [expr {$pd_y - 0.2}] [expr {$clamp_x + 0.23}] [expr {$clamp_y - 0.215}]
+square via1 $clamp_x $pd_y 0.26
+rect metal2 [expr {-$port_x}] [expr {$pd_y - $wire / 2.0}] [expr {$clamp_x + $wire / 2.0}] [expr {$pd_y + $wire / 2.0}]
+
 # DUMMIES
 # Each dummy is covered by one metal1 plate that joins its source, drain and
 # gate contact to the substrate ring.
@@ -261,6 +288,7 @@ port_label imaster metal2 [expr {-$port_x}] [dict get $track_y imaster] 2
 foreach branch {1 2 3 4} {
     port_label iout$branch metal2 $port_x [dict get $track_y iout$branch] [expr {$branch + 2}]
 }
+port_label pd metal2 [expr {-$port_x}] $pd_y 7
 
 gds write out_mirrors
 quit -noprompt

@@ -83,7 +83,7 @@ def mirrors_deck(header, netlist):
     start, stop = ADMITTANCE_BAND
     lines = header_lines(header, netlist, "* snorra model: output mirrors alone")
     lines += [
-        "xmir 0 imaster iout1 iout2 iout3 iout4 out_mirrors",
+        "xmir 0 imaster iout1 iout2 iout3 iout4 0 out_mirrors",
         f"imaster 0 imaster {MASTER_NA}n",
         *[f"vout{out} iout{out} 0 dc {DRAIN_V} ac 0" for out in range(1, 5)],
         ".control",
@@ -109,8 +109,8 @@ def reference_deck(header, netlist, master_v):
     cold, hot, temp_step = GRID_TEMP
     lines = header_lines(header, netlist, "* snorra model: reference and DAC over supply and temperature")
     lines += [
-        "xcore vdd 0 vbp vbn vbs bias_core",
-        "xstart vdd 0 vbp vbn startup",
+        "xcore vdd 0 vbp vbn vbs 0 bias_core",
+        "xstart vdd 0 vbp vbn 0 startup",
         "xdac vdd 0 vbs t0 t1 t2 t3 t4 th imaster trim_dac",
         "vsupply vdd 0 {vdd}",
         "* The mirrors' diode voltage at 100 nA stands in for the mirrors.",

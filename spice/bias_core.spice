@@ -21,7 +21,7 @@ x9 n8 n9 vss bias_core_hpo4
 x10 n9 b vss bias_core_hpo4
 .ends bias_core_hpo40
 
-.subckt bias_core vdd vss vbp vbn vbs
+.subckt bias_core vdd vss vbp vbn vbs pd
 
 * BETA MULTIPLIER
 * NMOS unit w = 4, l = 4 at 50 nA, each under a w = 16, l = 0.5 top on the
@@ -166,6 +166,21 @@ xmnk2 nk ak vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 p
 * l = 0.5 keeps the gate on ak near 75 fF, so MNB fades within a few us of
 * I_U passing I_T
 xmnb vbs ak vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* POWER-DOWN
+* pd sends every gate of the core to its off rail. Every switch here sits on a
+* node that carries a 100 nA branch (10 nA on d3) in run, and is drawn at
+* l = 0.5 so that its leakage stays in the picoamps at ff and 70 C. The
+* inverter's pfet is off across the supply under pd and gets the same length.
+xmpi pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmni pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd_vbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd_vbs vbs pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd_d3 d3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ak would rest some 70 mV up at ff and 70 C, where MNB then leaks 0.2 nA
+* from the clamped vbs.
+xmpd_ak ak pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE-LOAD ESTIMATES
 * Plain capacitors for the routing inside the block, at 0.1 fF/um of metal

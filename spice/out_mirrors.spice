@@ -1,11 +1,15 @@
 * OUTPUT MIRRORS
 
-.subckt out_mirrors vss imaster iout1 iout2 iout3 iout4
+.subckt out_mirrors vss imaster iout1 iout2 iout3 iout4 pd
 xmaster vss imaster imaster out_mirrors_branch
 xout1 vss imaster iout1 out_mirrors_branch
 xout2 vss imaster iout2 out_mirrors_branch
 xout3 vss imaster iout3 out_mirrors_branch
 xout4 vss imaster iout4 out_mirrors_branch
+
+* POWER-DOWN CLAMP
+* l = 0.5 keeps its leakage out of the master's 100 nA in the picoamps
+xmpd imaster pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends out_mirrors
 
 * SELF-CASCODE BRANCH

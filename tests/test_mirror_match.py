@@ -10,7 +10,7 @@ DECK = ROOT / "benches" / "mirror_match.sp"
 # Four ideal sinks stand in for the block, so the answer is known.
 STUB = """\
 .param vdd=1.8
-.subckt out_mirrors vss imaster iout1 iout2 iout3 iout4
+.subckt out_mirrors vss imaster iout1 iout2 iout3 iout4 pd
 rmaster imaster vss 1meg
 i1 iout1 vss {out1}n
 i2 iout2 vss {out2}n
