@@ -4,8 +4,9 @@
 
 * SUPPLY RAMP AND DUT
 * The output drains follow the supply to 0.9 V, as a load on the same rail
-* would. Held at 0.9 V from t = 0, they forward-bias the DAC's drain junctions
-* into the unpowered vdd and put microamps into the peak.
+* would. Held at 0.9 V from t = 0, iout1 forward-biases the drain junction of
+* the comparator's reset pfet (p+ on iout1, n-well on vdd) into the unpowered
+* vdd and puts tens of microamps into the peak.
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
 vout1 iout1 0 pwl(0 0 {ramp} 0.9)

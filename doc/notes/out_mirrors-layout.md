@@ -31,6 +31,11 @@ Each dummy is covered by one metal1 plate that ties its source, drain and gate t
 | vss | metal1 | substrate ring |
 | imaster | metal2 | left side, between the rows |
 | iout1 to iout4 | metal2 | right side, over the top row |
+| pd | metal2 | left side, level with the bottom row |
+
+## Power-down clamp
+
+The pd clamp (w = 0.42, l = 0.5) sits in the free corner left of the bottom row, 7 um from the substrate ring. It is not part of any branch, so the placement tables and their test do not list it. Its source and drain leave the device sideways on metal1 before they turn, because a straight run would pass within 0.05 um of the gate contact. The source runs down to the ring, and the drain runs up to the imaster track with a via at x = -46.7 um. The gate has its own metal2 track out to the pd port on the left side.
 
 ## Results
 
@@ -47,3 +52,5 @@ All figures come from the extracted layout.
 | worst output from the mean, ff_hot | 0.65 % | `signoff run signoff/out_mirrors.toml`, 20 samples |
 
 The sigma of each output from the mean of the four was 0.27 to 0.34 % at tt over the same 20 samples (`signoff sim signoff/out_mirrors.toml mirror_match --corner tt --samples 20`). The estimated wire loads that the schematic carried (90 fF in total) are gone, because the extracted netlist now carries the block's own wiring.
+
+With the clamp drawn, `signoff run signoff/out_mirrors.toml` (2026-12-26, 01:02 UTC) passed drc and lvs with seven ports, and the area stayed at 5289 um^2. The wiring rose to 333 fF. The worst output from the mean read 0.79 % at tt, 0.85 % at ss_cold and 0.72 % at ff_hot over 20 samples, against 0.72, 0.77 and 0.65 % from the same command on the layout without the clamp (01:03 UTC). The samples are new ones, because the clamp's instance shifts the order of the mismatch draws. Deleting only that line from the extracted netlist of ss_cold sample 8 and running its deck again gives back 0.566 %, the earlier run's figure for that sample. `doc/out_mirrors.png` was made again by `make pngs` from this layout.
