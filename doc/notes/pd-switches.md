@@ -86,6 +86,8 @@ We ran each of these benches with the switches in and again on the previous comm
 
 The other start-up rows (ramps, release, live) moved by under 0.3 %.
 
+Three benches that take the changed blocks were also run once at tt with the switches in, from 01:17 to 01:20 UTC. The trim bench gave main_tt 0.551 % at code 15 with a search error of 0 LSB, the model bench gave 0.030 %, and `signoff sim signoff/trim_dac.toml dac_step --corner tt --samples 0` gave 0.0021 LSB. The model bench failed on the previous commit, because its reference deck still gave the start-up block four ports. Its block decks now tie pd to vss.
+
 ## Supply dead, drains at 0.9 V
 
 With vdd held at 0 and every drain at 0.9 V, iout1 takes 32.6 uA at tt. Of it, 31.9 uA flows through the drain junction of the comparator's reset pfet (xmtp, p+ on iout1 and n-well on vdd) and 0.75 uA through its channel into out1, whose pfet drains then conduct to vdd. iout2 takes 1 pA. This is an operating point of a scratch deck outside the repository (not committed), with trim_cmp as a schematic.
