@@ -20,7 +20,7 @@ bias_core and out_mirrors each take pd as their last port, and bias_core makes i
 - The inverter's pfet is off across the supply under pd, so it is at l = 0.5 um too.
 - The width is the minimum, because nothing needs speed. The vbs pull-up brings the DAC's gate load within 10 mV of vdd 1.7 us after pd rises at ff_hot, and the pd deck reads its currents a millisecond later.
 
-The slew assist needed its own switch. With vbs and vbn clamped, node ak was held only by the long diode stack and rested some 70 mV above vss at ff and 70 C. MNB (w = 18, l = 0.5) then drew 0.20 nA from the clamped vbs, a fifth of the supply current under pd. The clamp on ak removes it. In run it only pulls ak further below the level at which MNB turns on. Node at (the I_T diode) still rests 0.36 V below vdd at ff_hot, but it is a diode at a few picoamps, not a floating gate. Every other gate was within 0.07 V of a rail 1 ms into pd at ff_hot (a transient of a scratch deck, all blocks as schematics).
+The slew assist needed its own switch. With vbs and vbn clamped, node ak was held only by the long diode stack and rested some 70 mV above vss at ff and 70 C. MNB (w = 18, l = 0.5) then drew 0.20 nA from the clamped vbs, a fifth of the 0.97 nA that the macro drew under pd (a transient of a scratch deck before the ak clamp, all blocks as schematics). The clamp on ak removes it. In run it only pulls ak further below the level at which MNB turns on. Node at (the I_T diode) still rests 0.36 V below vdd at ff_hot, but it is a diode at a few picoamps, not a floating gate. Every other gate was within 0.07 V of a rail 1 ms into pd at ff_hot (a transient of a scratch deck, all blocks as schematics).
 
 The output devices need nothing more. With imaster at vss their gates are off, and each output leaks under 0.011 nA with its drain at 1.5 V.
 
