@@ -271,3 +271,88 @@ calculation, of the plan for the new start-up, the layout and the model.
      - The model states it as the band's edge.
      - the comment on ``P_HZ`` in ``rtl/snorra_model.sv`` and the datasheet's
        model section; the fitted pole lies near 10 MHz, beyond the 1 MHz band
+
+Findings 28 to 34 came from running the landed macro against supply dips of
+several depths and holds at five corners, with the start-up's inner nodes
+read, and from a review, by reading, of the plan for power-down, dips and the
+drawn macro. The runs named under "Covered by" are those of the CI run named
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Supply dip to 0.3 V held 1 ms. The latch stayed released (k and rel
+       at vdd, held by the keeper), both gates of the core fell dead, and
+       nothing pulled k back. The outputs crept back from leakage in 218 us
+       at tt and 355 us at ss_cold.
+     - serious
+     - No keeper. Once released, the latch swaps its threshold for a re-arm
+       sink whose gate is held from the running vbn, so a core that dies
+       pulls k down and re-arms the latch.
+     - ``dip_recovery`` and ``dip_peak`` at every corner (dips to 0, 0.3,
+       0.6 and 1.2 V held 1 ms); the fault ``startup_no_rearm``; the dip
+       map of ``make dips``
+   * - 29
+     - The start-up bench blamed the DAC's drain junctions for the current
+       into a dead macro. The DAC's drains sit on imaster, not on a pin; the
+       path is the comparator's reset pfet (p+ on iout1, n-well on vdd).
+     - minor
+     - The bench's comment and the datasheet's pin table name the reset
+       pfet, with the current that iout1 takes with vdd at 0.
+     - ``benches/startup.sp``; the datasheet's pin table (32.6 uA into iout1
+       at 0.9 V with vdd at 0, from an operating point at tt outside CI)
+   * - 30
+     - pd rising at ff_hot, 2.0 V. An armed latch drives rel low, so the
+       leaker pours 90 to 170 nA into the vbn switch, and forcing rel high
+       would fight the latch. A minimum-length pfet off across the supply
+       leaks about 10 nA there.
+     - serious
+     - The leaker's gate is the NAND of eng and pd's complement. Every pfet
+       off across the supply under pd, and every pd switch on a core node,
+       is at L = 0.5 um or more.
+     - ``pd_idd`` at every corner (0.82 nA at ff_hot); ``drift`` and
+       ``idd`` at ff_hot and tt
+   * - 31
+     - The re-arm rule against the landed latch. The keeper held k with
+       microamps, so a nanoamp re-arm pull could not move it, and without
+       hysteresis the leaker could re-engage as it let go.
+     - serious
+     - No keeper. The threshold (about 1/32 of MN1) pulls k down while
+       armed and the held sink (1/160 of MN1) while released. The core
+       current at release is 17 to 40 times that at re-arm.
+     - ``rearm_ratio`` at every corner, at 0 and 70 C and both supply
+       ends; ``rearm_ratio_match`` over 40 samples
+   * - 32
+     - The re-arm fault aimed at a 0 V dip. With no supply the latch loses
+       its state, so the return is an ordinary power-on; a 0.6 V dip lets
+       the core creep back within the limit.
+     - serious
+     - One deck dips to 0, 0.3, 0.6 and 1.2 V in turn and prints the core's
+       current at the end of each hold; the fault is aimed at the 0.3 V
+       dip at ss_cold.
+     - the fault ``startup_no_rearm``, caught by ``dip_recovery``
+   * - 33
+     - pd high from trial 2 to trial 4 of a search at tt. The comparator
+       reads low under pd, so each trial clears its bit, and the search ends
+       with done high and fail low on a wrong code.
+     - serious
+     - pd enters ``trim_search`` and ends a running search with fail set.
+       The tester procedure holds pd low through trim.
+     - the pd cases of ``logic_bench``; the pulsed trim run of
+       ``make trim-pd``, recorded in the trim search's pd note
+   * - 34
+     - CI time. Nine dip decks, three pd decks, their fault reruns and the
+       drawn blocks still to come would add some 15 to 25 minutes to a CI
+       run of about 29 minutes.
+     - serious
+     - One pd deck and one dip deck (four dips in turn) per corner, the
+       re-arm margin over mismatch on a shortened start-up run, and CI's
+       CPU time printed beside its wall time.
+     - ``.ci/run``'s printed times, recorded in the README
