@@ -43,7 +43,7 @@ leakage in 45 to 80 us, so no hold is needed.
 
 Scratch deck of the whole macro at ss_cold (1.6 V, 0 C) outside CI, with a
 10 us supply ramp, then a dip to 0.3 V from 300 us (fall 10 us), held 1 ms
-and back in 10 us, on 2026-12-26 at 01:50 UTC. Times are from t = 0.
+and back in 10 us, on 2026-12-26 at 01:17 UTC. Times are from t = 0.
 
 | t (us) | vdd | k | eng | h | vbn | sink (nA) | output (nA) |
 |---|---|---|---|---|---|---|---|
@@ -72,27 +72,34 @@ and back in 10 us, on 2026-12-26 at 01:50 UTC. Times are from t = 0.
 
 ## Results
 
-Scratch dip runs of the same deck at 01:40 to 01:50 UTC, one dip held 1 ms
-unless said (recovery to within 5 % of final after the return):
+Scratch dip runs of the same deck with the start-up as committed, one dip
+held 1 ms unless said, on 2026-12-26 between 01:17 and 01:31 UTC. Recovery is
+the time after the return until the output is within 5 % of final. The
+landed start-up (with its keeper) ran the same deck at 00:58 and 00:59 UTC.
+These scratch runs took the other blocks from before their pd switches were
+added; the dip bench in CI runs the macro as it is.
 
-| corner | dip | hold | recovery, no keeper and held sink | landed start-up |
+| corner | dip | hold | recovery | landed start-up |
 |---|---|---|---|---|
 | ss_cold | 0 V | 1 ms | 114 us | |
 | ss_cold | 0.3 V | 1 ms | 91 us | 353 us |
-| ss_cold | 0.3 V | 100 us | 88 us | |
+| ss_cold | 0.3 V | 100 us | 89 us | |
 | ss_cold | 0.6 V | 1 ms | 77 us | 186 us |
 | ss_cold | 0.6 V | 100 us | 105 us | |
+| ss_cold | 0.9 V | 1 ms | | 77 us |
 | ss_cold | 1.2 V | 1 ms | 4 us | 4 us |
-| tt | 0.6 V | 1 ms | 56 us | |
-| ff_hot | 0.3 V | 1 ms | 43 us | |
+| tt | 0.3 V | 1 ms | 64 us | |
+| tt | 0.6 V | 1 ms | 57 us | |
+| ff_hot | 0.3 V | 1 ms | 44 us | |
 | ff_hot | 0.6 V | 1 ms | 76 us | |
 
 At 0.6 V held 100 us at ss_cold the sink had not yet brought k down when the
 supply returned, so the core crept back without a re-arm.
 
 `signoff sim signoff/snorra.toml startup --corner C --samples 0` on
-2026-12-26 (ss_cold 01:44, tt and ff_hot 01:48 UTC), with the DAC and mirrors
-extracted and the other blocks as schematics:
+2026-12-26 (ss_cold 01:16, tt and ff_hot 01:20 UTC), with the DAC and mirrors
+extracted and the other blocks as schematics, before the pd switches of the
+other blocks were merged:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -101,7 +108,7 @@ extracted and the other blocks as schematics:
 | rearm_ratio, worst of 0 and 70 C at 1.6 and 2.0 V | 21.3 | 25.3 | 17.8 |
 
 Over the 40 samples of `signoff sim signoff/snorra.toml startup --corner tt
---samples 40` (02:00 UTC, 200 us after the ramp) rearm_ratio spans 25.8 to
+--samples 40` (01:26 UTC, 200 us after the ramp) rearm_ratio spans 25.8 to
 30.3. After a 10 us ramp the release comes at 35 to 75 % of the final core
 current, far later than the static estimate, because k charges its 55 fF from
 the small difference between copy and threshold while the leaker drives the
@@ -111,5 +118,5 @@ core up. After a 1 ms ramp it comes at 8 to 18 %.
 
 `tests/faults/startup_no_rearm.patch` ties the sink's gates to vss. The
 released latch then has no pull-down once the core dies. In the scratch deck
-the 0.3 V dip at ss_cold took 338 us with it, and 65 us at tt, where k sits
+(01:18 UTC) the 0.3 V dip at ss_cold took 338 us with it, and 65 us at tt, where k sits
 low enough at the return for the latch to come back armed anyway.

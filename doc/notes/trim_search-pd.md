@@ -14,12 +14,10 @@ Both must be given, and the pulse must end before the code is read at
 
 ## Result
 
-Run: `make trim-pd` on 2026-12-26, 01:09 UTC. The DAC and mirrors are their
-extracted layouts, and the core, start-up and comparator are schematics.
-In these netlists pd reaches only the start-up latch. The core, the
-comparator and the output gates have no pd switches yet, so the comparator
-went on deciding under pd, and only the logic reacted to it. The run must
-be repeated once the pd switches are in.
+Run: `make trim-pd` on 2026-12-26, 01:30 UTC, with the pd switches in every
+block. The DAC and mirrors are their extracted layouts, and the core,
+start-up and comparator are schematics. A first run at 01:09 UTC, when pd
+reached only the start-up latch, gave the same code, done and fail.
 
 | figure | with the pd pulse | without it |
 |---|---|---|
