@@ -90,66 +90,75 @@ meas tran ref2 find out2 at=$&ref_time
 meas tran ref3 find out3 at=$&ref_time
 meas tran ref4 find out4 at=$&ref_time
 
-* OUTSIDE THE 5 PERCENT BAND
-let outside = (out1 lt 0.95 * ref1) + (out1 gt 1.05 * ref1)
-let outside = outside + (out2 lt 0.95 * ref2) + (out2 gt 1.05 * ref2)
-let outside = outside + (out3 lt 0.95 * ref3) + (out3 gt 1.05 * ref3)
-let outside = outside + (out4 lt 0.95 * ref4) + (out4 gt 1.05 * ref4)
-let outside = outside gt 0
-let ratio = out1 / ref1
-let ratio = ratio * (ratio ge (out2 / ref2)) + (out2 / ref2) * ((out2 / ref2) gt ratio)
-let ratio = ratio * (ratio ge (out3 / ref3)) + (out3 / ref3) * ((out3 / ref3) gt ratio)
-let ratio = ratio * (ratio ge (out4 / ref4)) + (out4 / ref4) * ((out4 / ref4) gt ratio)
-
-* EACH DIP
-* Recovery runs from the supply's return to the first time step after the
-* last one outside the band, so it reads high by less than a step. An output
-* still outside at the window's end gives the whole window.
-let recovery = vector(4) * 0
-let peak = vector(4) * 0
-let core = vector(4) * 0
-let dip = 0
-while dip < dip_count
-  let hold_end = first_start + dip * dip_period + fall_time + hold_time
-  let back = hold_end + rise_time
-  let window_end = back + window_time
-  let inside_window = (time ge back) * (time le window_end)
-  let last_outside = vecmax(time * outside * inside_window)
-  let after = vecmin(time + (time le last_outside) + (time gt window_end))
-  let late = (after lt window_end) * after + (after ge window_end) * window_end
-  let recovery[dip] = 1e6 * (late - back) * (last_outside ge back)
-  let peak[dip] = vecmax(ratio * inside_window)
-  meas tran core_pmos find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&hold_end
-  let core[dip] = 1e9 * abs(core_pmos)
-  let dip = dip + 1
-end
-
-* WORST DIP
-let dip_recovery_us = vecmax(recovery)
-let dip_peak = vecmax(peak)
-echo "dip_recovery_us = $&dip_recovery_us"
-echo "dip_peak = $&dip_peak"
-
-if dip_count = 1
-  let core_hold_na = core[0]
-  echo "core_hold_na = $&core_hold_na"
+* A macro that never started gives no band to judge against, so the deck
+* prints no figure and the rows fail. 50 nA is the start-up rows' own floor.
+let started = (ref1 gt 50n) * (ref2 gt 50n) * (ref3 gt 50n) * (ref4 gt 50n)
+if started = 0
+  echo "Error: an output carries under 50 nA before the first dip"
 else
-  let recovery_0v0_us = recovery[0]
-  let recovery_0v3_us = recovery[1]
-  let recovery_0v6_us = recovery[2]
-  let recovery_1v2_us = recovery[3]
-  let core_0v0_na = core[0]
-  let core_0v3_na = core[1]
-  let core_0v6_na = core[2]
-  let core_1v2_na = core[3]
-  echo "recovery_0v0_us = $&recovery_0v0_us"
-  echo "recovery_0v3_us = $&recovery_0v3_us"
-  echo "recovery_0v6_us = $&recovery_0v6_us"
-  echo "recovery_1v2_us = $&recovery_1v2_us"
-  echo "core_0v0_na = $&core_0v0_na"
-  echo "core_0v3_na = $&core_0v3_na"
-  echo "core_0v6_na = $&core_0v6_na"
-  echo "core_1v2_na = $&core_1v2_na"
+
+  * OUTSIDE THE 5 PERCENT BAND
+  let outside = (out1 lt 0.95 * ref1) + (out1 gt 1.05 * ref1)
+  let outside = outside + (out2 lt 0.95 * ref2) + (out2 gt 1.05 * ref2)
+  let outside = outside + (out3 lt 0.95 * ref3) + (out3 gt 1.05 * ref3)
+  let outside = outside + (out4 lt 0.95 * ref4) + (out4 gt 1.05 * ref4)
+  let outside = outside gt 0
+  let ratio = out1 / ref1
+  let ratio = ratio * (ratio ge (out2 / ref2)) + (out2 / ref2) * ((out2 / ref2) gt ratio)
+  let ratio = ratio * (ratio ge (out3 / ref3)) + (out3 / ref3) * ((out3 / ref3) gt ratio)
+  let ratio = ratio * (ratio ge (out4 / ref4)) + (out4 / ref4) * ((out4 / ref4) gt ratio)
+
+  * EACH DIP
+  * Recovery runs from the supply's return to the first time step after the
+  * last one outside the band, so it reads high by less than a step. An output
+  * still outside at the window's end gives the whole window.
+  let recovery = vector(4) * 0
+  let peak = vector(4) * 0
+  let core = vector(4) * 0
+  let dip = 0
+  while dip < dip_count
+    let hold_end = first_start + dip * dip_period + fall_time + hold_time
+    let back = hold_end + rise_time
+    let window_end = back + window_time
+    let inside_window = (time ge back) * (time le window_end)
+    let last_outside = vecmax(time * outside * inside_window)
+    let after = vecmin(time + (time le last_outside) + (time gt window_end))
+    let late = (after lt window_end) * after + (after ge window_end) * window_end
+    let late = (last_outside ge back) * late + (last_outside lt back) * back
+    let recovery[dip] = 1e6 * (late - back)
+    let peak[dip] = vecmax(ratio * inside_window)
+    meas tran core_pmos find @m.xdut.xcore.xmp2a.msky130_fd_pr__pfet_01v8[id] at=$&hold_end
+    let core[dip] = 1e9 * abs(core_pmos)
+    let dip = dip + 1
+  end
+
+  * WORST DIP
+  let dip_recovery_us = vecmax(recovery)
+  let dip_peak = vecmax(peak)
+  echo "dip_recovery_us = $&dip_recovery_us"
+  echo "dip_peak = $&dip_peak"
+
+  if dip_count = 1
+    let core_hold_na = core[0]
+    echo "core_hold_na = $&core_hold_na"
+  else
+    let recovery_0v0_us = recovery[0]
+    let recovery_0v3_us = recovery[1]
+    let recovery_0v6_us = recovery[2]
+    let recovery_1v2_us = recovery[3]
+    let core_0v0_na = core[0]
+    let core_0v3_na = core[1]
+    let core_0v6_na = core[2]
+    let core_1v2_na = core[3]
+    echo "recovery_0v0_us = $&recovery_0v0_us"
+    echo "recovery_0v3_us = $&recovery_0v3_us"
+    echo "recovery_0v6_us = $&recovery_0v6_us"
+    echo "recovery_1v2_us = $&recovery_1v2_us"
+    echo "core_0v0_na = $&core_0v0_na"
+    echo "core_0v3_na = $&core_0v3_na"
+    echo "core_0v6_na = $&core_0v6_na"
+    echo "core_1v2_na = $&core_1v2_na"
+  end
 end
 .endc
 .end
