@@ -10,7 +10,7 @@ LAYOUTS := trim_dac out_mirrors
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PNGS := $(LAYOUTS:%=doc/%.png)
 
-.PHONY: all deps layout pngs plots test pytest signoff trim ramps crossings clean
+.PHONY: all deps layout pngs plots test pytest signoff trim ramps crossings dips clean
 
 all: build/rtl/trim_cosim.vvp layout
 
@@ -85,6 +85,12 @@ ramps: all deps
 
 crossings: all deps
 	python3 -m snorra.crossings
+
+# One dip per run, two runs at a time. The map is drawn from the table even
+# when a cell failed, and the target fails after it.
+dips: all deps
+	python3 -m snorra.dips || failed=1; \
+	python3 -m snorra.dip_plot build/dips/dips.csv doc/plot_dips.png && test -z "$$failed"
 
 clean:
 	rm -rf build spec
