@@ -78,9 +78,10 @@ def plot(run_line, grid, path):
 def main(argv):
     table = Path(argv[1]) if len(argv) > 1 else TABLE
     out = Path(argv[2]) if len(argv) > 2 else Path("doc/plot_dips.png")
+    remark = " ".join(argv[3:])
     try:
         run_line, grid = read_table(table)
-        plot(run_line, grid, out)
+        plot(f"{run_line}, {remark}" if remark else run_line, grid, out)
     except DipError as error:
         print(f"dip map failed: {error}", file=sys.stderr)
         return 1

@@ -163,6 +163,7 @@ blocks (`build/gds/`) with Magic. Longer runs are make targets outside CI:
 | `make pngs` | renders `doc/trim_dac.png` and `doc/out_mirrors.png` from the GDS with KLayout |
 | `make ramps` | start-up from supply ramps of 1 us to 10 ms at every corner |
 | `make crossings` | each block's shortest bench and the trim bench at the crossing corners |
+| `make dips` | recovery from one supply dip of 0 to 1.5 V held 10 us to 10 ms at five corners, and the dip map `doc/plot_dips.png` |
 | `make plots` | the datasheet's curves (`doc/plot_*.png`) from the plots and model benches at each corner |
 
 The project needs these tools on the PATH: ngspice 45 with its Icarus
