@@ -25,6 +25,12 @@ are simulated from their schematics.
 | cmp_en | input, CMOS | comparator powered |
 | cmp_rst | input, CMOS | comparator auto-zero phase |
 | cmp_out | output, CMOS | high when output 1 sinks less than the tester forces |
+| pd | input, CMOS | high powers the macro down; no internal pull, so tie it to vss when unused |
+
+With vdd at 0, iout1 is not isolated. The comparator's reset pfet has its p+
+drain on iout1 and its n-well on vdd, so a pad held at 0.9 V forward-biases
+that junction and iout1 takes 32.6 uA (an operating point at tt outside CI,
+all drains at 0.9 V, on 2026-12-26). iout2 to iout4 take about 1 pA.
 
 The trim search (`rtl/trim_search.sv`) sits in the digital domain beside the
 macro.
@@ -49,6 +55,13 @@ macro.
 | normal | low | low | fuses | 458 nA at tt (idd row of the release run, schematic core) |
 | trim | high | high during the steps | search step, then result | normal plus the comparator |
 | held result | high after done | low | search result | as normal |
+| power-down | pd high | ignored | any | 0.34 to 0.82 nA over the corners (pd bench, `signoff sim` of 2026-12-26, 01:27 UTC) |
+
+Under pd every gate of the macro sits at its off rail, the outputs sink under
+0.011 nA each, and the start-up latch is armed. When pd falls the core starts as at
+power-on, and every output is back within 5 % of its earlier value within
+175 us at ss_cold, 136 us at tt and 106 us at ff_hot (the same run). A supply dip that stops the core re-arms the latch as well, so the
+outputs are back within DIP_RECOVERY of the supply's return.
 
 ## Trim procedure
 
