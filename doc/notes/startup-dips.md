@@ -4,7 +4,7 @@ The dip deck (`benches/dip.sp`) starts the macro from a 10 us ramp and lets
 it settle for 400 us. The supply then falls in turn to 0, 0.3, 0.6 and 1.2 V.
 Each dip falls in 10 us, is held for 1 ms and returns to the corner's supply
 in 10 us, and 500 us of full supply follow before the next dip. The whole
-run lasts 6.49 ms. The load is the one of the start-up bench:
+run lasts 6.49 ms. The load is that of the start-up bench:
 
 - the output drains follow the supply in proportion and sit at 0.9 V at the
   corner's supply, as a load on the same rail would,
@@ -65,12 +65,10 @@ layout:
   2026-12-26 01:08:01 to 01:09:05 UTC, 64 s of wall time,
 - ss_cold: the same with `--corner ss_cold`, 01:09:13 to 01:10:14 UTC,
   61 s of wall time,
-- ff_hot: the same with `--corner ff_hot`, 01:04:25 to 01:05:40 UTC, 75 s of
-  wall time, on an earlier revision of the deck whose print step was
-  0.998 us instead of 1 us.
+- ff_hot: the same with `--corner ff_hot`, 01:51:27 to 01:52:27 UTC, 60 s of
+  wall time.
 
-Each run used one core of a machine shared with other jobs (load average
-near 8 of 8 cores).
+Each run used one core of a machine shared with other jobs.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -87,14 +85,15 @@ near 8 of 8 cores).
 | core at the end of the 1.2 V hold | 79.4 nA | 54.6 nA | 117.3 nA |
 
 The deck catches the missing re-arm at 0.3 V, where the core is dead at the
-end of the hold and the latch keeps its released state. dip_recovery stays
-on the pending list until the start-up re-arms.
+end of the hold and the latch keeps its released state. The fix is a re-arm
+path in the start-up that does not vanish with the core. dip_recovery stays
+on the pending list until the start-up has it.
 
 The design review ("Review of the landed start-up, and of the power-down,
 dip and layout plan", finding 28) quotes 218 us at tt and 355 us at ss_cold
-for the 0.3 V dip. Those are the last crossings of 95 %. We wrote the output waveforms of
-the two runs above from a scratch copy of their decks (not committed) and
-found the last crossing of 95 % at 217.9 us (tt) and 357.5 us (ss_cold).
+for the 0.3 V dip. Those are the last crossings of 95 %. We wrote the output
+waveforms of the two runs above from a scratch copy of their decks (not
+committed) and found the last crossing of 95 % at 217.9 us (tt) and 357.5 us (ss_cold).
 The creep back from leakage then overshoots, to 1.44 times the settled
 current at tt and 1.10 at ss_cold, and the outputs fall back under 105 % at
 256.8 us and 380.5 us. For the same reason the 0 V dip reads 121 us at tt
@@ -119,3 +118,58 @@ that prints no figure stays in the table and on the map as a failed cell, and
 
 The datasheet's map must come from a run on the final start-up, with its
 re-arm. That run has not been made, and its table goes here.
+
+### Map of the landed start-up
+
+Run: `make dips`, 2026-12-26 01:11 to 01:44 UTC (33 minutes of wall time,
+two runs at a time), on the landed start-up without re-arm (last changed in
+commit fdddca7). Every one of the 120 runs gave its figures. The map in
+`doc/plot_dips.png` comes from this run, drawn with
+`python3 -m snorra.dip_plot build/dips/dips.csv doc/plot_dips.png "the landed start-up without re-arm"`.
+It shows where a start-up without re-arm is slow and serves as the baseline
+for the final map. Recovery in us:
+
+| depth | tt 10 us | tt 100 us | tt 1 ms | tt 10 ms | ss_cold 10 us | ss_cold 100 us | ss_cold 1 ms | ss_cold 10 ms |
+|---|---|---|---|---|---|---|---|---|
+| 0 V | 125 | 117 | 121 | 124 | 161 | 146 | 154 | 158 |
+| 0.3 V | 98 | 127 | 257 | 111 | 119 | 162 | 380 | 140 |
+| 0.6 V | 72 | 74 | 131 | 230 | 91 | 108 | 187 | 451 |
+| 0.9 V | 38 | 58 | 61 | 61 | 46 | 70 | 78 | 78 |
+| 1.2 V | 17 | 24 | 24 | 26 | 0 | 4 | 4 | 6 |
+| 1.5 V | 10 | 16 | 16 | 16 | 0 | 0 | 0 | 0 |
+
+| depth | ss_res_low 10 us | ss_res_low 100 us | ss_res_low 1 ms | ss_res_low 10 ms | ff_res_high 10 us | ff_res_high 100 us | ff_res_high 1 ms | ff_res_high 10 ms |
+|---|---|---|---|---|---|---|---|---|
+| 0 V | 127 | 117 | 124 | 129 | 109 | 114 | 118 | 121 |
+| 0.3 V | 94 | 133 | 348 | 112 | 98 | 122 | 107 | 110 |
+| 0.6 V | 72 | 88 | 162 | 433 | 62 | 76 | 94 | 103 |
+| 0.9 V | 38 | 56 | 63 | 63 | 24 | 50 | 52 | 53 |
+| 1.2 V | 0 | 10 | 10 | 11 | 28 | 36 | 36 | 36 |
+| 1.5 V | 0 | 0 | 0 | 0 | 22 | 28 | 28 | 29 |
+
+| depth | ff_hot_low_vdd 10 us | ff_hot_low_vdd 100 us | ff_hot_low_vdd 1 ms | ff_hot_low_vdd 10 ms |
+|---|---|---|---|---|
+| 0 V | 95 | 102 | 109 | 113 |
+| 0.3 V | 83 | 111 | 99 | 102 |
+| 0.6 V | 57 | 72 | 110 | 127 |
+| 0.9 V | 32 | 46 | 48 | 48 |
+| 1.2 V | 10 | 16 | 16 | 16 |
+| 1.5 V | 0 | 0 | 0 | 0 |
+
+What the map shows for the landed start-up:
+
+- The slow cells are at 0.3 V held 1 ms and at 0.6 V held 10 ms, at tt and
+  the two ss corners. 0.6 V held 10 ms is the slowest cell of the map
+  (451 us at ss_cold), and the four dips of the CI deck, all held 1 ms, do
+  not reach it. The core's current at the end of a 0.6 V hold is about the
+  same after 1 ms and after 10 ms (0.005 nA at tt), and we have not traced
+  why the longer hold recovers more slowly.
+- A 10 ms hold at 0.3 V recovers faster than a 1 ms hold (111 us against
+  257 us at tt), because the latch loses its state during the longer hold.
+  In scratch copies of the two tt runs with the latch nodes saved (not
+  committed), k was at 0.29 V 1 us after the return from the 10 ms hold, so
+  the leaker was engaged, while after the 1 ms hold k was at the supply and
+  the leaker was off.
+- The two ff crossings, both at 70 C, recover within 127 us in every cell.
+- The largest peak of the map is 1.88, at ff_res_high after a 0 V dip held
+  10 us. That corner is outside CI, and the dip_peak limit is 2.
