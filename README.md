@@ -15,7 +15,8 @@ tester current, and the code is then blown into fuses.
                                                   │
                                  cmp_en, cmp_rst ► trim_cmp ──► cmp_out
  vss ─────────────────────────────────────────────────────────────┘
- trim_search (SystemVerilog, 10 kHz trim clock): cmp_out ► t0..t4, th, cmp_en, cmp_rst, done, fail
+ pd ► every block (gates to their off rails, start-up latch armed)
+ trim_search (SystemVerilog, 10 kHz trim clock): cmp_out, pd ► t0..t4, th, cmp_en, cmp_rst, done, fail
 ```
 
 A beta multiplier gives a PTAT current over a high_po resistor, and a V_GS/R
@@ -24,10 +25,16 @@ reference, and the resistor mix cancels the drift. A 5-bit mirror DAC scales
 the sum into a master branch, and four self-cascode outputs copy it.
 
 The start-up leaker feeds vbn only, so the copy of the core's PMOS current
-that decides its release never carries the leaker's own current. It lets go
-once MN2 carries 5 to 10 % of its final current, and a latch then holds its
-gate at vdd. A proportional slew assist with no trip point pulls the tens of
+that decides its release never carries the leaker's own current. Once the
+copy beats a threshold on vbn the latch releases and swaps the threshold for
+a re-arm sink of about 1 % of the core current, whose gate is held from the
+running vbn. A core that dies in a supply dip therefore re-arms the latch and
+starts again. A proportional slew assist with no trip point pulls the tens of
 pF of DAC gate on vbs down during start-up and fades out before vbs settles.
+
+The pd pin powers the macro down: every gate goes to its off rail, the
+outputs sink nothing, the supply current falls under a nanoamp, and the
+start-up latch is armed, so pd falling starts the core as power-on does.
 
 The trim DAC and the output mirrors are drawn in Magic Tcl from the kit's
 device generators and extracted, and every bench simulates their extracted
