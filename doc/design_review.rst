@@ -301,7 +301,7 @@ in the README.
        map of ``make dips``
    * - 29
      - The start-up bench blamed the DAC's drain junctions for the current
-       into a dead macro. The DAC's drains sit on imaster, not on a pin; the
+       into a dead macro. The DAC's drains sit on imaster, not on a pin. The
        path is the comparator's reset pfet (p+ on iout1, n-well on vdd).
      - minor
      - The bench's comment and the datasheet's pin table name the reset
@@ -331,11 +331,11 @@ in the README.
        ends; ``rearm_ratio_match`` over 40 samples
    * - 32
      - The re-arm fault aimed at a 0 V dip. With no supply the latch loses
-       its state, so the return is an ordinary power-on; a 0.6 V dip lets
+       its state, so the return is an ordinary power-on. A 0.6 V dip lets
        the core creep back within the limit.
      - serious
      - One deck dips to 0, 0.3, 0.6 and 1.2 V in turn and prints the core's
-       current at the end of each hold; the fault is aimed at the 0.3 V
+       current at the end of each hold. The fault is aimed at the 0.3 V
        dip at ss_cold.
      - the fault ``startup_no_rearm``, caught by ``dip_recovery``
    * - 33

@@ -1,7 +1,8 @@
 # startup: release decided on the loop's own current
 
-The keeper described here is gone; the note "startup: re-arm after the core
-dies" gives the latch as it is now. The release decision below is unchanged.
+The keeper described here is gone. The note "startup: re-arm after the core
+dies" gives the latch as it is now, and the release decision below is
+unchanged.
 
 The start-up now has three parts: a bounded leaker, a current comparator that
 decides when to let go, and a latch.
