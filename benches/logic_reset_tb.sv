@@ -104,6 +104,15 @@ module logic_reset_tb;
     end
   endtask
 
+  task automatic start_and_run(input int stop);
+    @(negedge clk);
+    #10 start = 1'b1;
+    @(posedge clk);
+    run_steps(stop);
+    if (stop == HELD)
+      @(posedge clk);
+  endtask
+
   task automatic search(input real current_na, input logic [4:0] fuse_code);
     tester_na = current_na;
     fuse = fuse_code;
@@ -126,12 +135,7 @@ module logic_reset_tb;
   task automatic reset_in(input int stop, input real offset, input real current_na);
     tester_na = current_na;
     fuse = 5'(stop * 3 + 17);
-    @(negedge clk);
-    #10 start = 1'b1;
-    @(posedge clk);
-    run_steps(stop);
-    if (stop == HELD)
-      @(posedge clk);
+    start_and_run(stop);
     #(offset - 5.0);
     start = 1'bx;
     pd = 1'bx;
@@ -155,12 +159,7 @@ module logic_reset_tb;
   task automatic reset_under_pd(input int stop, input real current_na);
     tester_na = current_na;
     fuse = 5'(stop * 5 + 2);
-    @(negedge clk);
-    #10 start = 1'b1;
-    @(posedge clk);
-    run_steps(stop);
-    if (stop == HELD)
-      @(posedge clk);
+    start_and_run(stop);
     #25 pd = 1'b1;
     repeat (2) begin
       @(posedge clk);
