@@ -57,11 +57,12 @@ macro.
 | held result | high after done | low | search result | as normal |
 | power-down | pd high | ignored | any | 0.34 to 0.82 nA over the corners (pd bench, `signoff sim` of 2026-12-26, 01:27 UTC) |
 
-Under pd every gate of the macro sits at its off rail, the outputs sink under
-0.011 nA each, and the start-up latch is armed. When pd falls the core starts as at
-power-on, and every output is back within 5 % of its earlier value within
-175 us at ss_cold, 136 us at tt and 106 us at ff_hot (the same run). A supply dip that stops the core re-arms the latch as well, so the
-outputs are back within DIP_RECOVERY of the supply's return.
+Under pd every gate of the macro sits at its off rail, the outputs sink
+under 0.011 nA each, and the start-up latch is armed. When pd falls the core
+starts as at power-on, and every output is back within 5 % of its earlier
+value within 175 us at ss_cold, 136 us at tt and 106 us at ff_hot (the same
+run). A supply dip that stops the core re-arms the latch as well (see the dip
+map below).
 
 ## Trim procedure
 
@@ -195,7 +196,8 @@ The curves come from `make plots`, which runs the rowless `plots` bench through
 the fits. The DAC and mirrors are extracted and the other blocks are
 schematics. The figures quoted here are from the plots bench runs of
 2026-12-25, and the two fit plots from the model bench at tt in the release
-run named above.
+run of that day, both made before the pd switches and the start-up's re-arm
+were added. The results table above comes from the later run that it names.
 
 ![output current against trim code](plot_trim_codes.png)
 
@@ -221,6 +223,18 @@ and peak at 1.28 times final.
 ![output admittance fit](plot_admittance.png)
 
 ![supply feedthrough fit](plot_feedthrough.png)
+
+## Supply dips
+
+A supply dip that stops the core re-arms the start-up latch, so the core
+starts again as at power-on. The map below is one run of the whole macro per
+cell, each with one dip from the corner's supply, falling and returning in
+10 us (`make dips`, 2026-12-26 01:55 to 02:15 UTC, DAC and mirrors
+extracted, other blocks schematic). Every cell is back within 5 % within
+159 us of the return. The largest output peak after a return is 1.88 times
+the settled current, at ff_res_high after a 0 V dip held 10 us.
+
+![recovery from one supply dip against its depth and hold](plot_dips.png)
 
 ## Noise
 

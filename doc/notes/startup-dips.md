@@ -109,15 +109,82 @@ The peak after the 0 V dip (1.54 at tt) is higher than the start-up bench's
 and the three crossing corners of `snorra/crossings.py` (ss_res_low,
 ff_res_high, ff_hot_low_vdd). It calls
 `signoff sim build/dips/snorra.toml dip --corner C --samples 0 --at dips=1 --at depth=D --at hold=H -j 1`
-two at a time and writes `build/dips/dips.csv` and `build/dips/table.md`.
+four at a time and writes `build/dips/dips.csv` and `build/dips/table.md`.
 The first line of the CSV names the run and the commit of
 `spice/startup.spice`. `python3 -m snorra.dip_plot` then draws
 `doc/plot_dips.png` from the CSV, with the recovery time in each cell. A run
 that prints no figure stays in the table and on the map as a failed cell, and
 `make dips` then fails after drawing the map.
 
-The datasheet's map must come from a run on the final start-up, with its
-re-arm. That run has not been made, and its table goes here.
+### Map of the start-up with its re-arm
+
+Run: `make dips`, 2026-12-26 01:55 to 02:15 UTC (20 minutes of wall time,
+four runs at a time), on the start-up with its re-arm (commit 0aa1e53), the
+pd switches in every block, the DAC and mirrors extracted and the other
+blocks as schematics. Every one of the 120 runs gave its figures, and this
+run drew `doc/plot_dips.png`. Recovery in us:
+
+### tt
+
+| depth | 10us | 100us | 1ms | 10ms |
+|---|---|---|---|---|
+| 0 V | 109 | 116 | 121 | 124 |
+| 0.3 V | 98 | 103 | 106 | 110 |
+| 0.6 V | 71 | 74 | 84 | 91 |
+| 0.9 V | 36 | 57 | 60 | 61 |
+| 1.2 V | 17 | 26 | 26 | 26 |
+| 1.5 V | 10 | 16 | 16 | 18 |
+
+### ss_cold
+
+| depth | 10us | 100us | 1ms | 10ms |
+|---|---|---|---|---|
+| 0 V | 136 | 146 | 154 | 159 |
+| 0.3 V | 119 | 127 | 131 | 137 |
+| 0.6 V | 90 | 106 | 103 | 113 |
+| 0.9 V | 46 | 70 | 78 | 78 |
+| 1.2 V | 0 | 4 | 4 | 4 |
+| 1.5 V | 0 | 0 | 0 | 0 |
+
+### ss_res_low
+
+| depth | 10us | 100us | 1ms | 10ms |
+|---|---|---|---|---|
+| 0 V | 108 | 117 | 124 | 128 |
+| 0.3 V | 94 | 101 | 107 | 112 |
+| 0.6 V | 71 | 88 | 84 | 92 |
+| 0.9 V | 38 | 56 | 63 | 62 |
+| 1.2 V | 0 | 10 | 10 | 11 |
+| 1.5 V | 0 | 0 | 0 | 0 |
+
+### ff_res_high
+
+| depth | 10us | 100us | 1ms | 10ms |
+|---|---|---|---|---|
+| 0 V | 109 | 113 | 118 | 121 |
+| 0.3 V | 98 | 102 | 108 | 112 |
+| 0.6 V | 62 | 75 | 90 | 97 |
+| 0.9 V | 22 | 49 | 51 | 52 |
+| 1.2 V | 30 | 36 | 36 | 36 |
+| 1.5 V | 22 | 30 | 30 | 29 |
+
+### ff_hot_low_vdd
+
+| depth | 10us | 100us | 1ms | 10ms |
+|---|---|---|---|---|
+| 0 V | 96 | 103 | 109 | 113 |
+| 0.3 V | 82 | 92 | 97 | 103 |
+| 0.6 V | 56 | 70 | 105 | 120 |
+| 0.9 V | 32 | 46 | 48 | 48 |
+| 1.2 V | 12 | 16 | 16 | 16 |
+| 1.5 V | 0 | 0 | 0 | 0 |
+
+- Every cell recovers within 200 us. The slowest is the 0 V dip at ss_cold
+  (136 to 159 us), which is an ordinary power-on, and the slowest cell of the
+  landed start-up (0.6 V held 10 ms, 451 us at ss_cold) now takes 113 us.
+- The 0.3 V dip held 1 ms, which the landed start-up needed 257 and 380 us
+  for at tt and ss_cold, takes 106 and 131 us.
+- The largest peak is still 1.88, at ff_res_high after a 0 V dip held 10 us.
 
 ### Map of the landed start-up
 
