@@ -33,10 +33,10 @@ module snorra_model #(
   parameter real PF_HZ      = 1.0e5,
 
   // WAKE-UP
-  // Provisional: t95 of the start-up bench after a 10 us ramp at tt, from
-  // signoff sim signoff/snorra.toml startup --corner tt --samples 0 of
-  // 2026-12-26, 00:57 UTC. The pd deck's wake_time at tt will replace it.
-  parameter real WAKE_US = 91.9,
+  // wake_time of the pd deck at tt, from signoff sim signoff/snorra.toml pd
+  // --corner tt,ss_cold,ff_hot --samples 0 of 2026-12-26, 01:27 UTC
+  // (175.3 us at ss_cold, 106.2 us at ff_hot).
+  parameter real WAKE_US = 135.6,
 
   parameter real STEP_NS = 10.0     // update step of the two dynamic terms
 ) (

@@ -100,8 +100,9 @@ F(s) = f (1 - s/z_f) / (1 + s/p_f)
 
 with ideal binary weights, so a DAC that is wired wrongly disagrees with it.
 While pd is high every output is zero, and the outputs return at once
-WAKE_US after pd falls. WAKE_US is provisional (the start-up bench's t95 at
-tt) until the pd deck measures the wake-up.
+WAKE_US after pd falls. WAKE_US is 135.6 us, the pd bench's wake_time at tt
+(01:27 UTC run above). It is not fitted at each corner, so the model's
+wake-up is that of tt.
 The static supply feedthrough is carried by a_v, so only F(s) - f is added.
 The model bench fits every parameter at the corner from block runs:
 
