@@ -86,8 +86,10 @@ Each run used one core of a machine shared with other jobs.
 
 The deck catches the missing re-arm at 0.3 V, where the core is dead at the
 end of the hold and the latch keeps its released state. The fix is a re-arm
-path in the start-up that does not vanish with the core. dip_recovery stays
-on the pending list until the start-up has it.
+path in the start-up that does not vanish with the core, which the note
+"startup: re-arm after the core dies" gives. With it the deck gives 121, 106,
+84 and 26 us at tt and 154, 131, 104 and 4 us at ss_cold for the four dips,
+and 95 us at worst at ff_hot (`.ci/run` named in the README).
 
 The design review ("Review of the landed start-up, and of the power-down,
 dip and layout plan", finding 28) quotes 218 us at tt and 355 us at ss_cold
