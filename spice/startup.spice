@@ -52,7 +52,7 @@ xmsh h k vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.
 xck k vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * LATCH
-* No keeper holds k: the state lives in the comparison, so a core that dies
+* No keeper holds k. The state lives in the comparison, so a core that dies
 * while the supply stays up re-arms the latch.
 xmia eng k vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmib eng k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
