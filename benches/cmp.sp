@@ -1,4 +1,12 @@
 * snorra trim comparator resolution at code 15
+* BLOCKS
+* A block's own configuration swaps in its extracted netlist and keeps the
+* other blocks as schematics.
+.include spice/bias_core.spice
+.include spice/startup.spice
+.include spice/trim_dac.spice
+.include spice/out_mirrors.spice
+.include spice/trim_cmp.spice
 .include spice/snorra.spice
 
 .param tester = 100n
