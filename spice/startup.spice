@@ -69,8 +69,4 @@ xmra rel eng vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 p
 xmrc rel pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmrb rel eng rel_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmrd rel_n pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* WIRE-LOAD ESTIMATES
-cw_k k vss 5f
-cw_rel rel vss 5f
 .ends startup
