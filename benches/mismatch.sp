@@ -35,11 +35,11 @@ let dev4_pct = 100 * (i(vout4) / average - 1)
 * SUMMING CURRENT
 * I_S is read in the core as the three drain currents that the summing diode
 * feeds on vbs (MN4, the MN5 cascode and the slew assist), because no ammeter
-* may sit inside the macro and the DAC's devices are renamed when it is
-* extracted.
-let summing = @m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id]
-let summing = summing + @m.xdut.xcore.xmn5c.msky130_fd_pr__nfet_01v8[id]
-let summing = summing + @m.xdut.xcore.xmnb.msky130_fd_pr__nfet_01v8[id]
+* may sit inside the macro. A drawn block's extraction swaps drain and source
+* at will, so each current is taken as its size.
+let summing = abs(@m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id])
+let summing = summing + abs(@m.xdut.xcore.xmn5c.msky130_fd_pr__nfet_01v8[id])
+let summing = summing + abs(@m.xdut.xcore.xmnb.msky130_fd_pr__nfet_01v8[id])
 let is_na = abs(summing) * 1e9
 
 * RELEASE MARGIN

@@ -1,0 +1,3 @@
+.temp 27
+.param vdd=1.8
+.param load=3

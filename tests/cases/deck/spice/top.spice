@@ -1,0 +1,3 @@
+.subckt top vdd vss
+xcore vdd vss bias core
+.ends top
