@@ -1,5 +1,6 @@
 """Trim bench: the search as a transient, then every code through the fuse pins, in one ngspice run."""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -48,12 +49,19 @@ def pd_pulse(environment):
     return rise, fall
 
 
+def top_include(netlist):
+    """The top's schematic, unless the netlist holds the drawn macro."""
+    if re.search(r"^\.subckt\s+snorra\s", Path(netlist).read_text(), re.M | re.I):
+        return "* the drawn macro comes with the netlist"
+    return f'.include "{ROOT / "spice/snorra.spice"}"'
+
+
 def deck(header, netlist, vdd, tester_na, pulse=None):
     lines = [
         "* snorra trim search and code sweep",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "spice/snorra.spice"}"',
+        top_include(netlist),
         "",
         "* SUPPLY AND DUT",
         f"vsupply vdd 0 {vdd}",

@@ -21,9 +21,27 @@ def deck_line(text, start):
     return lines[0]
 
 
+@pytest.fixture
+def blocks(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias_core vdd vss vbp vbn vbs pd\n.ends bias_core\n")
+    return path
+
+
+# TOP NETLIST
+def test_schematic_top_is_included(blocks):
+    assert str(ROOT / "spice" / "snorra.spice") in trim.deck("header.lib", blocks, 1.8, 100.0)
+
+
+def test_drawn_macro_brings_its_own_top(tmp_path):
+    macro = tmp_path / "macro.spice"
+    macro.write_text("* snorra, extracted\n.subckt snorra vdd vss iout1\n.ends snorra\n")
+    assert "snorra.spice" not in trim.deck("header.lib", macro, 1.8, 100.0)
+
+
 # PD IN THE DECK
-def test_pd_held_low_through_one_buffer():
-    text = trim.deck("header.lib", "netlist.spice", 1.8, 100.0)
+def test_pd_held_low_through_one_buffer(blocks):
+    text = trim.deck("header.lib", blocks, 1.8, 100.0)
     assert deck_line(text, "vpd ") == "vpd pd_tester 0 0"
     assert deck_line(text, "xbuffer_pd ").split()[1] == "pd_tester"
     assert deck_line(text, "xbuffer_pd ").split()[6] == "pd"
@@ -31,8 +49,8 @@ def test_pd_held_low_through_one_buffer():
     assert " pd " in f" {deck_line(text, 'xdut ')} "
 
 
-def test_pd_is_bit_4_of_the_logic_input():
-    text = trim.deck("header.lib", "netlist.spice", 1.8, 100.0)
+def test_pd_is_bit_4_of_the_logic_input(blocks):
+    text = trim.deck("header.lib", blocks, 1.8, 100.0)
     analog, digital = bracket(deck_line(text, "aadc "), 0), bracket(deck_line(text, "aadc "), 1)
     assert digital[analog.index("pd")] == "d_pd"
     # The vector is listed from din[9] down.
@@ -42,8 +60,8 @@ def test_pd_is_bit_4_of_the_logic_input():
     assert inputs[9 - 0] == "d_clock"
 
 
-def test_pd_pulse_in_the_deck():
-    text = trim.deck("header.lib", "netlist.spice", 1.8, 100.0, (655e-6, 945e-6))
+def test_pd_pulse_in_the_deck(blocks):
+    text = trim.deck("header.lib", blocks, 1.8, 100.0, (655e-6, 945e-6))
     levels = deck_line(text, "vpd ").split()[4:]
     times, volts = [float(value) for value in levels[0::2]], [float(value) for value in levels[1::2]]
     assert times == sorted(times)
