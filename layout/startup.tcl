@@ -254,52 +254,43 @@ set x [gate_stub xmnt 1 [expr {[bottom xmnt] + 0.55}]]
 terminal vbn $x [expr {[bottom xmnt] + 0.55}] c
 
 # LOGIC
-# name, row, x, left and right contact nets, gate net. A pfet and an nfet
+# name, kind, x, left and right contact nets, gate net. A pfet and an nfet
 # at one x share a gate stripe through the m channel.
 set logic {
-    xmss  n 22.4 ks   k     rel
-    xmnts n 24.4 k    kt    eng
-    xmntd n 26.4 kt   vdd   eng_b
-    xmpdk n 28.4 k    vss   pd
-    xmpdb n 30.4 vss  pd_b  pd
-    xmib  n 32.4 vss  eng   k
-    xmid  n 34.4 vss  eng_b eng
-    xmrd  n 36.4 vss  rel_n pd_b
-    xmrb  n 38.4 rel  rel_n eng
-    xmpda p 30.4 vdd  pd_b  pd
-    xmia  p 32.4 vdd  eng   k
-    xmic  p 34.4 vdd  eng_b eng
-    xmrc  p 36.4 vdd  rel   pd_b
-    xmra  p 38.4 rel  vdd   eng
+    xmss  steer 22.4 ks   k     rel
+    xmnts n     24.4 k    kt    eng
+    xmntd n     26.4 kt   vdd   eng_b
+    xmpdk n     28.4 k    vss   pd
+    xmpdb n     30.4 vss  pd_b  pd
+    xmib  n     32.4 vss  eng   k
+    xmid  n     34.4 vss  eng_b eng
+    xmrd  n     36.4 vss  rel_n pd_b
+    xmrb  n     38.4 rel  rel_n eng
+    xmpda p     30.4 vdd  pd_b  pd
+    xmia  p     32.4 vdd  eng   k
+    xmic  p     34.4 vdd  eng_b eng
+    xmrc  p     36.4 vdd  rel   pd_b
+    xmra  p     38.4 rel  vdd   eng
 }
 
-# contact offset from the cell origin, contact y and gate y relative to it
-set logic_cells {
-    p startup_logic_p 0.645 0.18 -0.39
-    n startup_logic_n 0.645 -0.155 0.37
-}
-foreach {row cell offset contact gate} $logic_cells {
-    dict set logic_geometry $row [dict create cell $cell offset $offset contact $contact gate $gate]
+# kind, cell, row origin, channel of the contacts, then the contacts' x
+# offset and the contact and gate heights, all from the cell origin
+set logic_kinds [list \
+    p startup_logic_p $logic_p_y d {0.645 0.18 -0.39} \
+    n startup_logic_n $logic_n_y c {0.645 -0.155 0.37} \
+    steer startup_steer $logic_n_y c {0.395 -0.155 1.12}]
+foreach {kind cell row_y channel offsets} $logic_kinds {
+    dict set logic_geometry $kind [list $cell $row_y $channel {*}$offsets]
 }
 
 set gate_rows [dict create]
-foreach {name row x left right gate} $logic {
-    set row_y [expr {$row eq "p" ? $logic_p_y : $logic_n_y}]
-    set geometry [dict get $logic_geometry $row]
-    set cell [dict get $geometry cell]
-    set offset [dict get $geometry offset]
-    set gate_y [expr {$row_y + [dict get $geometry gate]}]
-    if {$name eq "xmss"} {
-        set cell startup_steer
-        set offset 0.395
-        set gate_y [expr {$row_y + 1.12}]
-    }
+foreach {name kind x left right gate} $logic {
+    lassign [dict get $logic_geometry $kind] cell row_y channel offset contact gate_offset
     place $cell {} $x $row_y
-    set channel [expr {$row eq "p" ? "d" : "c"}]
-    set contact_y [expr {$row_y + [dict get $geometry contact]}]
+    set contact_y [expr {$row_y + $contact}]
     terminal $left [expr {$x - $offset}] $contact_y $channel
     terminal $right [expr {$x + $offset}] $contact_y $channel
-    dict lappend gate_rows $x [list $gate $gate_y]
+    dict lappend gate_rows $x [list $gate [expr {$row_y + $gate_offset}]]
 }
 
 dict for {x gates} $gate_rows {
