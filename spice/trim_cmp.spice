@@ -60,9 +60,4 @@ xmn2s n2_src vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xmn2o out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn2r out rst_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE-LOAD ESTIMATES
-* Plain capacitors for the routing inside the block, at 0.1 fF/um of metal
-* over the planned run length. They go once the block is drawn.
-cw_in in vss 10f
-cw_out1 out1 vss 5f
 .ends trim_cmp
