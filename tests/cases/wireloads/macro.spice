@@ -1,0 +1,9 @@
+* macro, as an extraction gives it
+.subckt snorra vdd vss iout1 pd
+C0 vbp vss 30f
+C1 vbp vbn 2f
+C2 vbs vss 1.2e-13
+C3 imaster vbs 3f
+C4 imaster vss 9f
+C5 iout1 vss 4.7f
+.ends snorra

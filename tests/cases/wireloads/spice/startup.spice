@@ -1,0 +1,2 @@
+.subckt startup vdd vss vbp vbn pd
+.ends startup

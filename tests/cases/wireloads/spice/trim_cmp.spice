@@ -1,0 +1,2 @@
+.subckt trim_cmp vdd vss vbp in pd
+.ends trim_cmp

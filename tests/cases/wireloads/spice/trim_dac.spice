@@ -1,0 +1,2 @@
+.subckt trim_dac vdd vss vbs imaster
+.ends trim_dac
