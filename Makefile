@@ -6,7 +6,7 @@ RTL := rtl/trim_cosim.sv rtl/trim_search.sv
 
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := trim_dac out_mirrors
+LAYOUTS := trim_dac out_mirrors bias_core
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 PNGS := $(LAYOUTS:%=doc/%.png)
 

@@ -182,12 +182,4 @@ xmpd_d3 d3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * from the clamped vbs.
 xmpd_ak ak pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE-LOAD ESTIMATES
-* Plain capacitors for the routing inside the block, at 0.1 fF/um of metal
-* over the planned run length. They go once the block is drawn.
-cw_vbp vbp vss 10f
-cw_vbn vbn vss 10f
-cw_d3 d3 vss 5f
-cw_x x vss 20f
-
 .ends bias_core
