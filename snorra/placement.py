@@ -70,3 +70,17 @@ def dac_step_error(currents, bits):
     if lsb <= 0:
         raise PlacementError("the DAC does not rise with its code")
     return max(abs((high - low) / lsb - 1) for low, high in zip(levels, levels[1:]))
+
+
+def ratio_error(table, gradient, numerator, denominator):
+    """Relative change of the ratio of two groups' sums under a linear gradient.
+
+    Each cell counts as one equal element, such as a resistor segment, so
+    the sums without a gradient are the groups' sizes.
+    """
+    flat = group_currents(table, (0.0, 0.0))
+    tilted = group_currents(table, gradient)
+    missing = [group for group in (numerator, denominator) if group not in flat]
+    if missing:
+        raise PlacementError(f"no cells for groups {missing}")
+    return (tilted[numerator] / tilted[denominator]) / (flat[numerator] / flat[denominator]) - 1
