@@ -28,8 +28,9 @@ set link_level 11.7           ;# met2 links of R_P
 set cap_x 355.0
 set vss_rail 25.93            ;# substrate tap between the resistors and the transistors
 set vdd_rail 30.505           ;# n-well tap between the two PMOS rows
-set well_x1 106.3
-set well_x2 246.9
+set well_x1 107.5
+set well_x2 248.1
+set nmos_x0 249.7
 
 # Unit array. Each unit is a bottom (4/4) under a top (four fingers of 4/0.5)
 # in one column, their gates joined by a poly bridge.
@@ -52,8 +53,8 @@ set row_b_gate 33.32
 
 # Metal 4 track of each net that crosses the block
 set levels {
-    d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 d5 30.0 vbn 30.7
-    au 33.5 ak 34.2 pd 34.9 pd_b 35.6 g2 36.3
+    d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 vbn 30.7 d5 32.1
+    au 33.5 pd 34.2 ak 34.9 pd_b 35.6
 }
 
 # HELPERS
@@ -166,7 +167,7 @@ proc device {name type w l nf x row} {
 
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {lappend stripes [expr {$x + 0.145 + $i * ($l + 0.29)}]}
-    set gap [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set gap [expr {$type eq "pfet" ? 0.32 : 0.275}]   ;# diffusion edge to the middle of the gate contacts
     set bar_y [expr {$side eq "top" ? $bottom + $w + $gap : $bottom - $gap}]
     set bar_x1 [expr {$x + 0.31}]
     set bar_x2 [expr {$x + $width - 0.31}]
@@ -220,7 +221,7 @@ set segments [table_row resistors]
 load bias_core_segments
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
     [dict create l 20 nx [llength $segments] guard 0]]
-load bias_core_probe
+load bias_core_inject
 sky130::sky130_fd_pr__res_generic_po_draw [dict merge [sky130::sky130_fd_pr__res_generic_po_defaults] \
     {w 0.33 l 2 guard 0}]
 load bias_core_cc
@@ -362,8 +363,7 @@ label_at n5 metal1 [expr {$unit_centre + 1.0}] [track n5]
 # Row b holds the mirror and the second half of the chain, row a the first half
 # and the slew-assist and pd devices, with the vdd tap between them.
 set pair_kinds [table_row pairs]
-set x $well_x1
-set x [expr {$x + 0.5}]
+set x [expr {$well_x1 + 0.5}]
 set halves {A {mp1a mp1b} B {mp2a mp2b}}
 set pair_names {}
 foreach kind $pair_kinds index [lsearch -all $pair_kinds *] {
@@ -439,7 +439,7 @@ stack d3 [stripe mp3j 1] 31.6
 # gates on vbp: row a by met1 under the row, row b on a met2 track over it,
 # both joined to the unit array's vbp track by one met3 riser
 foreach first [lrange $chain_a 0 end-1] second [lrange $chain_a 1 end] {gate_link $first $second}
-set vbp_x 118.0
+set vbp_x [expr {[dev mp1a bar_x1] + 0.6}]
 riser $vbp_x [dev mp3a bar_y] [track vbp]
 via 2 $vbp_x $row_b_gate
 dict lappend unit_ends vbp $vbp_x
@@ -479,7 +479,7 @@ stack vbs [stripe xmpd_vbs 1] [middle xmpd_vbs]
 # Row l: the I_T copy and the CTAT and PTAT-share devices, sources down to the
 # tap. Row u: the I_U mirror, the ak diode, MNB and the pd switches, sources
 # up to the ring.
-set x 248.5
+set x $nmos_x0
 foreach {name w l nf gap} {
     xmti2 0.5 20 1 0.5
     xmti 0.5 20 1 1.34
@@ -489,7 +489,7 @@ foreach {name w l nf gap} {
 } {
     set x [expr {[device $name nfet $w $l $nf $x l] + $gap}]
 }
-set x 248.5
+set x $nmos_x0
 foreach {name w l nf gap} {
     xmnk2 0.5 20 1 0.5
     xmnk 0.5 20 1 0.84
@@ -555,19 +555,20 @@ stack pd $pd_gate [dev xmpd_ak bar_y]
 foreach name $switches net {pd_b vbn d3 ak} {stack $net [stripe $name 1] [middle $name]}
 
 # SMALL POLY RESISTORS
-# xrl4 (d3 to g4) and xrl2 (vbn to g2), where the loop bench injects
-foreach {name x y lower upper} {
-    xrl4 318.0 29.9 d3 g4
-    xrl2 321.0 32.0 vbn g2
-} {
-    place bias_core_probe $x $y
-    stack $lower $x [expr {$y - 2.7}]
-    stack $upper $x [expr {$y + 2.6}]
-}
+# xrl2 (vbn to g2) between the unit array and the n-well, xrl4 (d3 to g4)
+# beside MN4. The loop bench injects across both.
+set x [expr {$well_x1 - 0.6}]
+place bias_core_inject $x 31.8
+stack vbn $x 29.0
+riser $x 33.2 [track g2]
+dict lappend unit_ends g2 $x
+
+set x [expr {[dev xmpd_ak bar_x2] + 4.0}]
+place bias_core_inject $x 29.9
+stack d3 $x 27.2
+stack g4 $x 32.5
 
 # UNIT ARRAY TRACKS
-stack g2 101.0 [track g2] metal2
-dict lappend unit_ends g2 101.0
 dict lappend unit_ends s2 [segment_x [lindex $rp 0]]
 dict for {net xs} $unit_ends {
     set xs [lsort -real $xs]
@@ -613,7 +614,7 @@ frame psc $inset $inset [expr {$block_width - $inset}] [expr {$block_height - $i
 frame viali $inset $inset [expr {$block_width - $inset}] [expr {$block_height - $inset}] 0.17
 
 # PORTS
-# Every port but vss reaches the top edge on met3.
+# Every port reaches the top edge on met3, vss from the ring.
 set edge [expr {$block_height - 0.15}]
 proc port_riser {name index x y {from metal2}} {
     if {$from eq "metal1"} {via 1 $x $y}
