@@ -252,8 +252,8 @@ proc jump {from to side level} {
 }
 
 # A chain enters at the top of its first segment, and its links alternate
-# between the bottom and the top ends.  names maps a count of segments to the
-# net after them.
+# between the bottom and the top ends. names maps a count of segments to the
+# net that follows them.
 proc chain {indices names} {
     for {set i 1} {$i < [llength $indices]} {incr i} {
         set from [lindex $indices [expr {$i - 1}]]
@@ -556,7 +556,7 @@ foreach name $switches net {pd_b vbn d3 ak} {stack $net [stripe $name 1] [middle
 
 # SMALL POLY RESISTORS
 # xrl2 (vbn to g2) between the unit array and the n-well, xrl4 (d3 to g4)
-# beside MN4. The loop bench injects across both.
+# right of the pd switches. The loop bench injects across both.
 set x [expr {$well_x1 - 0.6}]
 place bias_core_inject $x 31.8
 stack vbn $x 29.0

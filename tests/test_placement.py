@@ -1,6 +1,6 @@
 import pytest
 
-from snorra.placement import PlacementError, centroid_offsets, dac_step_error, group_currents, read_table
+from snorra.placement import PlacementError, centroid_offsets, dac_step_error, group_currents, ratio_error, read_table
 
 SCRIPT = """\
 # PLACEMENT
@@ -73,3 +73,15 @@ def test_worst_step_either_way():
 def test_missing_bit_group_fails():
     with pytest.raises(PlacementError):
         dac_step_error({"0": 1.0, "1": 2.0}, ["0", "1", "2"])
+
+
+def test_ratio_error_of_a_tilted_pair():
+    # a sits one pitch left of the centre and b on it, so a 10 % gradient
+    # takes a to 0.9 and leaves b at 1
+    assert ratio_error([["a", "b", "D"]], (0.1, 0.0), "a", "b") == pytest.approx(-0.1)
+    assert ratio_error([["a", "b", "a"]], (0.1, 0.0), "a", "b") == pytest.approx(0.0)
+
+
+def test_ratio_error_needs_both_groups():
+    with pytest.raises(PlacementError):
+        ratio_error([["a", "D"]], (0.1, 0.0), "a", "b")
