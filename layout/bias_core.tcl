@@ -29,8 +29,6 @@ set cap_x 355.0
 set vss_rail 25.93            ;# substrate tap between the resistors and the transistors
 set vdd_rail 30.505           ;# n-well tap between the two PMOS rows
 set well_x1 107.5
-set well_x2 248.1
-set nmos_x0 249.7
 
 # Unit array. Each unit is a bottom (4/4) under a top (four fingers of 4/0.5)
 # in one column, their gates joined by a poly bridge.
@@ -51,10 +49,12 @@ set row_a_link 28.0
 set row_b_link 32.0
 set row_b_gate 33.32
 
-# Metal 4 track of each net that crosses the block
+# Metal 4 track of each net that crosses the block. The slew-assist nodes at,
+# au and ak are charged by fractions of a nanoamp at wake-up, so each has a
+# free track, or one that ends before it begins, on either side.
 set levels {
-    d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 vbn 30.7 d5 32.1
-    au 33.5 pd 34.2 ak 34.9 pd_b 35.6
+    d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 d5 30.7 au 31.4 vbn 32.1
+    ak 33.5 pd_b 35.6 pd 36.3
 }
 
 # HELPERS
@@ -144,14 +144,15 @@ proc riser {x y1 y2} {
 # the cell origin, away from the contacts.
 set devices [dict create]
 set made {}
-proc device {name type w l nf x row} {
+proc device {name type w l nf x row {contacts 1}} {
     set side [dict get $::rows $row gate]
-    set cell bias_core_[string map {. p} "${type}_${w}_${l}_${nf}_$side"]
+    set drawn [expr {$contacts ? $side : "none"}]
+    set cell bias_core_[string map {. p} "${type}_${w}_${l}_${nf}_$drawn"]
     if {$cell ni $::made} {
         lappend ::made $cell
         load $cell
         sky130::sky130_fd_pr__${type}_01v8_draw [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
-            [dict create w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]]
+            [dict create w $w l $l nf $nf guard 0 topc [expr {$drawn eq "top"}] botc [expr {$drawn eq "bottom"}]]]
         load bias_core
     }
 
@@ -161,7 +162,7 @@ proc device {name type w l nf x row} {
         set bottom [expr {[dict get $::rows $row top] - $w}]
     }
     set shift [expr {$type eq "pfet" ? 0.18 : 0.155}]
-    set offset [expr {$side eq "top" ? $shift : -$shift}]
+    set offset [expr {$drawn eq "none" ? 0 : $drawn eq "top" ? $shift : -$shift}]
     set width [expr {$nf * ($l + 0.29) + 0.29}]
     place $cell [expr {$x + $width / 2.0}] [expr {$bottom + $w / 2.0 + $offset}]
 
@@ -379,14 +380,18 @@ foreach kind $pair_kinds index [lsearch -all $pair_kinds *] {
 set chain_b {mp3f mp3g mp3h mp3i mp3j}
 foreach name $chain_b {set x [expr {[device $name pfet 2 16 1 $x b] + 0.5}]}
 
+# The I_T mirror ends row b, next to the NMOS rows that take at and ak.
+set x [device xmpt pfet 0.5 4 1 [expr {$x + 0.44}] b]
+set x [device xmpm pfet 0.5 4 1 [expr {$x + 0.5}] b]
+set well_x2 [expr {$x + 0.5}]
+set nmos_x0 [expr {$well_x2 + 1.6}]
+
 set x [expr {$well_x1 + 0.5}]
 set chain_a {mp3a mp3b mp3c mp3d mp3e}
 foreach name $chain_a {set x [expr {[device $name pfet 2 16 1 $x a] + 0.5}]}
 foreach {name w l at} {
     xmpkb 3 20 0
     xmpkt 3 2.5 0
-    xmpt 0.5 4 0.44
-    xmpm 0.5 4 0
     xmpi 0.42 0.5 0.92
     xmpd_vbp 0.42 0.5 1.92
     xmpd_vbs 0.42 0.5 1.42
@@ -459,7 +464,7 @@ stack au [stripe xmpkt 1] [middle xmpkt]
 to_rail xmpt 1
 to_rail xmpm 0
 gate_link xmpt xmpm
-rect metal1 [expr {[stripe xmpt 0] - 0.115}] [expr {[dev xmpt bar_y] - 0.115}] [expr {[dev xmpt bar_x1] + 0.2}] [expr {[dev xmpt bottom] + 0.2}]
+rect metal1 [expr {[stripe xmpt 0] - 0.115}] [expr {[dev xmpt top] - 0.2}] [expr {[dev xmpt bar_x1] + 0.2}] [expr {[dev xmpt bar_y] + 0.115}]
 stack at [gate_x xmpt] [dev xmpt bar_y]
 stack ak [stripe xmpm 1] [middle xmpm]
 
@@ -477,12 +482,13 @@ stack vbs [stripe xmpd_vbs 1] [middle xmpd_vbs]
 
 # NMOS ROWS
 # Row l: the I_T copy and the CTAT and PTAT-share devices, sources down to the
-# tap. Row u: the I_U mirror, the ak diode, MNB and the pd switches, sources
-# up to the ring.
+# tap. Row u: the pd switches, MNB, the I_U mirror and the ak diode, sources
+# up to the ring. The slew-assist nodes enter both rows from the left, which
+# keeps their tracks beside the pd tracks short.
 set x $nmos_x0
 foreach {name w l nf gap} {
-    xmti2 0.5 20 1 0.5
-    xmti 0.5 20 1 1.34
+    xmti 0.5 20 1 0.5
+    xmti2 0.5 20 1 1.34
     xmn3 4 4 1 0.92
     xmn4 2 2 1 0.62
     xmn5c 1 4 1 0
@@ -491,26 +497,26 @@ foreach {name w l nf gap} {
 }
 set x $nmos_x0
 foreach {name w l nf gap} {
-    xmnk2 0.5 20 1 0.5
-    xmnk 0.5 20 1 0.84
-    xmnm 1 4 1 0.42
-    xmnu 1 4 1 0.92
-    xmnb 3 0.5 6 0.97
     xmni 0.42 0.5 1 0.92
     xmpd_vbn 0.42 0.5 1 0.92
     xmpd_d3 0.42 0.5 1 0.92
-    xmpd_ak 0.42 0.5 1 0
+    xmpd_ak 0.42 0.5 1 0.97
+    xmnb 3 0.5 6 0.92
+    xmnu 1 4 1 0.42
+    xmnm 1 4 1 0.84
+    xmnk 0.5 20 1 0.5
+    xmnk2 0.5 20 1 0
 } {
-    set x [expr {[device $name nfet $w $l $nf $x u] + $gap}]
+    set x [expr {[device $name nfet $w $l $nf $x u [expr {![string match xmnk* $name]}]] + $gap}]
 }
 
 # I_T copy
-to_rail xmti2 0
-link xmti2 xmti [middle xmti2]
-label_at nt metal1 [expr {([stripe xmti2 1] + [stripe xmti 0]) / 2.0}] [middle xmti2]
-gate_link xmti2 xmti
-stack vbn [gate_x xmti2] [dev xmti2 bar_y]
-stack at [stripe xmti 1] [middle xmti]
+to_rail xmti2 1
+link xmti xmti2 [middle xmti]
+label_at nt metal1 [expr {([stripe xmti 1] + [stripe xmti2 0]) / 2.0}] [middle xmti]
+gate_link xmti xmti2
+stack vbn [gate_x xmti] [dev xmti bar_y]
+stack at [stripe xmti 0] [middle xmti]
 
 # CTAT and PTAT share
 to_rail xmn3 0
@@ -523,19 +529,14 @@ stack vbs [stripe xmn4 1] 28.1
 stack d3 [gate_x xmn5c] [dev xmn5c bar_y]
 stack d5 [stripe xmn5c 1] [middle xmn5c]
 
-# ak diode and I_U mirror
-to_rail xmnk2 0
-link xmnk2 xmnk 36.3
-label_at nk metal1 [expr {([stripe xmnk2 1] + [stripe xmnk 0]) / 2.0}] 36.3
-gate_link xmnk2 xmnk
-stack ak [expr {[gate_x xmnk2] + 3.2}] [dev xmnk2 bar_y]
-link xmnk xmnm 36.3
-stack ak [stripe xmnk 1] 36.3
-to_rail xmnm 1
-to_rail xmnu 0
-gate_link xmnm xmnu
-stack au [gate_x xmnm] [dev xmnm bar_y]
-stack au [stripe xmnu 1] [middle xmnu]
+# pd switches, gates joined under the row
+set switches {xmni xmpd_vbn xmpd_d3 xmpd_ak}
+foreach name $switches {to_rail $name 0}
+foreach first [lrange $switches 0 end-1] second [lrange $switches 1 end] {gate_link $first $second}
+set pd_gate [expr {[dev xmni bar_x1] - 1.0}]
+rect metal1 $pd_gate [expr {[dev xmni bar_y] - 0.115}] [dev xmni bar_x1] [expr {[dev xmni bar_y] + 0.115}]
+stack pd $pd_gate [dev xmni bar_y]
+foreach name $switches net {pd_b vbn d3 ak} {stack $net [stripe $name 1] [middle $name]}
 
 # MNB: sources up to the ring, drains on a met2 strap
 set strap_y 34.0
@@ -545,25 +546,39 @@ hwire metal2 $strap_y [stripe xmnb 1] [stripe xmnb 5]
 stack vbs [stripe xmnb 1] $strap_y metal2
 stack ak [expr {([stripe xmnb 3] + [stripe xmnb 4]) / 2.0}] [dev xmnb bar_y]
 
-# pd switches, gates joined under the row
-set switches {xmni xmpd_vbn xmpd_d3 xmpd_ak}
-foreach name $switches {to_rail $name 0}
-foreach first [lrange $switches 0 end-1] second [lrange $switches 1 end] {gate_link $first $second}
-set pd_gate [expr {[dev xmpd_ak bar_x2] + 1.4}]
-rect metal1 [dev xmpd_ak bar_x2] [expr {[dev xmpd_ak bar_y] - 0.115}] $pd_gate [expr {[dev xmpd_ak bar_y] + 0.115}]
-stack pd $pd_gate [dev xmpd_ak bar_y]
-foreach name $switches net {pd_b vbn d3 ak} {stack $net [stripe $name 1] [middle $name]}
+# I_U mirror
+to_rail xmnu 1
+to_rail xmnm 0
+gate_link xmnu xmnm
+stack au [stripe xmnu 0] [middle xmnu]
+stack au [gate_x xmnu] [dev xmnu bar_y]
+
+# ak diode. Its two gates are joined by poly under the nk contact and
+# contacted once, beside the drain. A contact bar along 40 um of gate would
+# add some 10 fF to ak, which only a fraction of a nanoamp charges.
+link xmnm xmnk 36.3
+stack ak [stripe xmnm 1] [middle xmnm]
+link xmnk xmnk2 36.3
+label_at nk metal1 [expr {([stripe xmnk 1] + [stripe xmnk2 0]) / 2.0}] 36.3
+to_rail xmnk2 1
+set bar [dev xmnk bar_y]
+set bottom [dev xmnk bottom]
+rect poly [expr {[stripe xmnk 1] - 0.5}] [expr {$bar - 0.165}] [expr {[stripe xmnk2 0] + 0.5}] [expr {$bottom - 0.1}]
+set x [expr {[stripe xmnk 0] + 0.9}]
+rect poly [expr {$x - 0.25}] [expr {$bar - 0.165}] [expr {$x + 0.25}] [expr {$bottom - 0.1}]
+gate_contact $x $bar
+rect metal1 [expr {[stripe xmnk 0] - 0.115}] [expr {$bar - 0.185}] [expr {$x + 0.185}] [expr {$bottom + 0.1}]
 
 # SMALL POLY RESISTORS
 # xrl2 (vbn to g2) between the unit array and the n-well, xrl4 (d3 to g4)
-# right of the pd switches. The loop bench injects across both.
+# right of MN5c. The loop bench injects across both.
 set x [expr {$well_x1 - 0.6}]
 place bias_core_inject $x 31.8
 stack vbn $x 29.0
 riser $x 33.2 [track g2]
 dict lappend unit_ends g2 $x
 
-set x [expr {[dev xmpd_ak bar_x2] + 4.0}]
+set x [expr {[stripe xmn5c 1] + 2.5}]
 place bias_core_inject $x 29.9
 stack d3 $x 27.2
 stack g4 $x 32.5
@@ -598,7 +613,7 @@ proc tap_rail {diffusion contact x1 x2 y} {
 }
 tap_rail psd psc $ring_width [expr {$block_width - $ring_width}] $vss_rail
 rect nwell $well_x1 26.5 $well_x2 33.6
-tap_rail nsd nsc [expr {[stripe mp3a 0] - 0.115}] [dev mp3j bar_x2] $vdd_rail
+tap_rail nsd nsc [expr {[stripe mp3a 0] - 0.115}] [dev xmpm bar_x2] $vdd_rail
 
 proc frame {layer x1 y1 x2 y2 width} {
     rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
@@ -628,7 +643,7 @@ port_riser vdd 1 130.0 $vdd_rail metal1
 port_riser vbp 3 240.0 $row_b_gate
 port_riser vbn 4 140.0 [track vbn]
 port_riser vbs 5 275.0 [dict get $levels vbs] metal4
-port_riser pd 6 280.0 [dict get $levels pd] metal4
+port_riser pd 6 244.0 [dict get $levels pd] metal4
 
 gds write bias_core
 quit -noprompt
