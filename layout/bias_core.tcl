@@ -50,8 +50,8 @@ set row_b_link 32.0
 set row_b_gate 33.32
 
 # Metal 4 track of each net that crosses the block. The slew-assist nodes at,
-# au and ak are charged by fractions of a nanoamp at wake-up, so each has a
-# free track, or one that ends before it begins, on either side.
+# au and ak are charged by fractions of a nanoamp at start-up and wake-up, so
+# they stay clear of pd and pd_b, and ak has a free track on either side.
 set levels {
     d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 d5 30.7 au 31.4 vbn 32.1
     ak 33.5 pd_b 35.6 pd 36.3
