@@ -6,7 +6,7 @@ After pd falls, the slew assist pulls vbs down until I_U passes I_T. Its nodes a
 
 We ran the pd bench at ss_cold with the drawn reference in place of its schematic, the DAC and mirrors extracted as in `signoff/snorra.toml`. The configuration was that file's library, corners and pd bench, with bias_core given `build/gds/bias_core.gds`. With the core's schematic (without its wire-load estimates) wake_time read 175.6 us. With the first drawn layout, which passed its own checks, it read 212.2 us against the limit of 200 us.
 
-To find the cause we deleted the wiring capacitors of one net at a time from the extracted netlist and ran the deck again. Deleting those of ak gave 193.4 us and those of pd 194.5 us. No other net moved it by more than 6 us. ak had 27 fF of wiring. Its metal 4 track lay next to pd's, which coupled 9 fF, and the generator's gate contact bars along the 40 um of gate of xmnk and xmnk2 added about 10 fF. au lay on pd's other side.
+To find the cause we deleted the wiring capacitors of one net at a time from the extracted netlist and ran the deck again. Deleting those of ak gave 193.4 us and those of pd 194.5 us. Deleting those of pd_b made it slower, and no other net moved it by more than 6 us. ak had 40 fF of wiring. Its metal 4 track lay between those of pd and pd_b, which coupled 9 fF each, and the generator's gate contact bars along the 40 um of gate of xmnk and xmnk2 added about 8 fF. au lay on pd's other side.
 
 ## Fix
 
@@ -24,4 +24,4 @@ ak now carries 16 fF, au 19 fF and at 6 fF.
 | ss_cold | 175.6 us | 198.6 us | 1.09 |
 | ff_hot | 106.0 us | 117.0 us | 1.36 |
 
-The limits are 200 us and 2. At ss_cold each femtofarad on ak still costs about 0.5 us. With every wiring capacitor of the core deleted the deck reads 178.2 us, so the rest of the 23 us is wiring that is already short. The margin of 1.4 us holds only while the macro adds nothing to at, au or ak.
+The limits are 200 us and 2. At ss_cold each femtofarad on ak still costs about 0.5 us. With every wiring capacitor of the core deleted the deck reads 178.5 us, so the rest of the 23 us is wiring that is already short. The margin of 1.4 us holds only while the macro adds nothing to at, au or ak.
