@@ -361,8 +361,8 @@ stack d5 $unit_centre [track d5] metal2
 label_at n5 metal1 [expr {$unit_centre + 1.0}] [track n5]
 
 # PMOS MIRROR AND CTAT CHAIN
-# Row b holds the mirror and the second half of the chain, row a the first half
-# and the slew-assist and pd devices, with the vdd tap between them.
+# Row b holds the mirror, the second half of the chain and the I_T mirror, row a
+# the first half, the I_U copy and the pd pfets, with the vdd tap between them.
 set pair_kinds [table_row pairs]
 set x [expr {$well_x1 + 0.5}]
 set halves {A {mp1a mp1b} B {mp2a mp2b}}
@@ -453,7 +453,7 @@ foreach name [concat $pair_names $chain_b] {
 }
 hwire metal2 $row_b_gate [expr {$vbp_x - 0.14}] 240.15
 
-# slew assist: I_U copy, I_T copy and the pd inverter
+# slew assist and pd pfets
 to_rail xmpkb 0
 link xmpkb xmpkt $row_a_link
 label_at pk metal1 [expr {([stripe xmpkb 1] + [stripe xmpkt 0]) / 2.0}] $row_a_link
