@@ -13,7 +13,7 @@ The block is 377.7 um wide and 37.5 um high inside its substrate ring, and its G
 - **xrl2 and xrl4.** xrl2 stands between the unit array and the n-well, so g2 stays on the array. xrl4 stands right of MN5c.
 - **MIM** at x = 355 um over the resistor row. The top plate reaches the d3 track on metal 4, and the bottom plate goes down to the ring on metal 3.
 
-Nets that cross the block run on metal 4 tracks at fixed heights in the band. Each terminal reaches its track through a via stack and a short metal 3 riser. Every net of the block's own level is labelled, so the extracted netlist keeps r1 to r9, c1 to c14 and every inner net by name.
+Nets that cross the block run on metal 4 tracks at fixed heights in the band. Each terminal reaches its track through a via stack and a short metal 3 riser. Every net of the block's own level is labelled, so the extracted netlist keeps r1 to r9, c1 to c14 and every inner net by name. LVS merges series resistors, so it cannot see a tap label in the wrong place. `tests/test_bias_core_taps.py` therefore walks both chains in the extracted netlist and checks that each tap falls after the schematic's count of segments.
 
 Every dummy has all its terminals on its rail. The unit dummies are covered by one metal 1 plate down to the substrate tap, the two PMOS dummies by one plate on the vdd tap, and both ends of the two resistor dummies go to the ring.
 
