@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := trim_dac out_mirrors bias_core startup trim_cmp
 GDS := $(LAYOUTS:%=build/gds/%.gds)
-PNGS := $(LAYOUTS:%=doc/%.png)
+PNGS := $(LAYOUTS:%=doc/%.png) doc/snorra.png
 
 .PHONY: all deps layout pngs plots test pytest signoff trim trim-pd ramps crossings dips clean
 
@@ -27,7 +27,7 @@ deps:
 # LAYOUT
 # Each script draws its block in build/gds and writes the GDS there, so no
 # .mag file lands in the source tree.
-layout: $(GDS)
+layout: $(GDS) build/gds/snorra.lef build/lvs/snorra.spice
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
@@ -35,6 +35,18 @@ build/gds/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 $(dir $@)$*.log; echo "no GDS written for $*"; exit 1; }
+
+# The macro reads the blocks' GDS from its own folder, and Magic writes its
+# LEF beside its GDS.
+build/gds/snorra.gds: $(GDS)
+build/gds/snorra.lef: build/gds/snorra.gds
+	@test -s $@ || { echo "no LEF written for snorra"; exit 1; }
+
+# The top's wire loads stand for the straps that the macro's layout draws,
+# so the macro's LVS reads the top without them.
+build/lvs/snorra.spice: spice/snorra.spice
+	mkdir -p $(dir $@)
+	grep -v '^cw_' $< > $@
 
 # Committed pictures of the drawn blocks, made from the built GDS
 pngs: $(PNGS)

@@ -6,11 +6,16 @@ xdac vdd vss vbs t0 t1 t2 t3 t4 th imaster trim_dac
 xmir vss imaster iout1 iout2 iout3 iout4 pd out_mirrors
 xcmp vdd vss vbp cmp_en cmp_rst iout1 cmp_out pd trim_cmp
 
-* WIRE-LOAD ESTIMATES
-* Plain capacitors for routing between blocks, each taken as 0.1 fF/um of
-* metal 1 to 2 over the planned run length. They go once the macro is drawn.
-cw_vbp vbp vss 20f
-cw_vbn vbn vss 10f
-cw_vbs vbs vss 40f
-cw_imaster imaster vss 20f
+* WIRE LOADS
+* The straps between the blocks, from the macro's extraction less each
+* block's own (python3 -m snorra.wireloads on signoff extract of
+* signoff/snorra_macro.toml and of each block, 2026-12-26 06:30 UTC).
+* Every bench of signoff/snorra.toml simulates the blocks' extractions, so
+* these carry the rest of the macro's wiring.
+cw_vbp vbp vss 47.0f
+cw_vbn vbn vss 39.1f
+cw_vbs vbs vss 21.5f
+cw_imaster imaster vss 3.1f
+cw_iout1 iout1 vss 1.9f
+cw_pd pd vss 89.9f
 .ends snorra
