@@ -24,7 +24,7 @@ def test_every_row_gets_a_line(tmp_path):
     model = next(line for line in lines if line.startswith("| model |"))
     assert "| 1.235 % |" in model and "model against the macro" in model
     main = next(line for line in lines if line.startswith("| main_tt |"))
-    assert "DAC and mirrors extracted" in main
+    assert "every block extracted" in main
 
 
 def test_missing_row_fails(tmp_path):
