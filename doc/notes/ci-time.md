@@ -1,0 +1,18 @@
+# CI time with every block drawn
+
+Before the reference, the start-up and the comparator switched to their
+layouts, we timed the two longest single decks with `signoff sim` on this
+8-core machine (2026-12-26, 05:33 UTC). We timed them again with every block
+drawn and the top's strap loads in place (06:31 UTC), and timed the search on
+the macro extracted as one.
+
+| run | DAC and mirrors drawn | every block drawn |
+|---|---|---|
+| trim at tt (`signoff/snorra.toml`) | 71 s | 69 s |
+| dip deck at ss_cold | 81 s | 74 s |
+| trim at tt on the whole extracted macro (`signoff/snorra_macro.toml`) | | 78 s |
+
+The extracted blocks add capacitance but few nodes, so no deck grew. The
+block configurations add little: extraction and LVS take 1 to 16 s each
+(the macro's are the longest), and the reference's, start-up's and
+comparator's own rows run one short deck at each corner.

@@ -1,0 +1,67 @@
+# Macro layout
+
+`layout/snorra.tcl` reads the GDS of the five drawn blocks, places them in a fixed floorplan and joins them with straight straps whose coordinates it states. Magic writes the macro's GDS and its LEF (`build/gds/snorra.gds`, `build/gds/snorra.lef`). Nothing in it routes.
+
+## Floorplan
+
+The macro is 481.55 by 123.75 um (59,592 um^2, against a budget of 60,000). Coordinates are from its lower left corner.
+
+| block | instance | place (x, y of its lower left) | size |
+|---|---|---|---|
+| trim_dac | xdac | 0, 0 | 369.0 by 79.35 um |
+| out_mirrors | xmir | 369.5, 0 | 112.05 by 47.2 um |
+| trim_cmp | xcmp | 430.875, 47.5 | 31.05 by 18.65 um |
+| bias_core | xcore | 0, 86.0, upside down | 378.0 by 37.75 um |
+| startup | xstart | 379.0, 86.0 | 41.25 by 28.25 um |
+
+- The DAC's code pins are on its bottom edge, so they become the macro's bottom pins with short risers.
+- The mirrors stand at the DAC's imaster end. imaster leaves the DAC's bus on metal 3 and enters the mirrors' left edge, 12 um of strap in all.
+- The comparator stands on the mirrors, next to iout1. Its input drops on metal 3 from the iout1 line under the comparator's left edge, at the other end of the block from its output.
+- The reference lies over the DAC upside down, so that its ports, which end on one edge, face a strap channel between the two. The start-up sits beside it, where its port stubs on its left edge rise from the same channel.
+
+## Straps
+
+The channel (y 80 to 85.5) holds one metal 4 strap for each shared net, from the bottom: vbs, vbn, vbp, pd, vss and vdd. Every block port reaches its strap on a metal 3 riser with a via at the crossing, so risers pass the other straps without touching them. vbs is the lowest strap and meets a riser that comes up through the DAC's dummy column from the right end of its vbs bus, so the DAC's gate node has 21.5 fF of strap.
+
+The DAC's vdd strap on its left edge rises into the channel, and its vss rail reaches the channel on a riser along its left edge. The mirrors' substrate ring is tied to the comparator's ring, whose vss strip rises to the channel.
+
+## Pins
+
+Every pin is on metal 3 or 4 at the macro's edge, with the schematic's name.
+
+| pin | edge | layer | position |
+|---|---|---|---|
+| vdd, vss, pd | left | metal 4 | y = 85.0, 83.7, 82.6 |
+| t0 to t4, th | bottom | metal 3 | x = 32.2 to 172.2 in steps of 28 |
+| iout1 to iout4 | right | metal 3 | y = 43.0, 41.0, 39.0, 37.0 |
+| cmp_out | right | metal 3 | y = 53.9 |
+| cmp_en, cmp_rst | top | metal 3 | x = 433.5, 443.5 |
+
+The four output lines leave the mirrors at a pitch of 0.5 um on metal 2. Each turns down on its own riser and runs out at its own height, 2 um apart.
+
+## Results
+
+From `signoff run signoff/snorra_macro.toml --only drc,lvs,lef` and `signoff extract` on 2026-12-26 (06:30 UTC):
+
+| item | result |
+|---|---|
+| drc | no violation (KLayout deck and Magic), 18 s |
+| lvs | 1026 devices and 16 ports match, 16 s |
+| lef | 16 pins, every piece of metal under a pin or an obstruction, 481.56 by 123.76 um |
+| extraction | 13.9 s (`signoff extract`) |
+| Magic script | about 40 s |
+
+The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, which make writes), because those capacitors stand for the straps that the layout draws.
+
+## Top-level wire loads
+
+`python3 -m snorra.wireloads` takes each net's capacitance in the macro's extraction and subtracts what each block's own extraction holds on its port. What is left is the straps and their coupling, and it replaces the estimates in `spice/snorra.spice`.
+
+| net | estimate | extracted |
+|---|---|---|
+| vbp | 20 fF | 47.0 fF |
+| vbn | 10 fF | 39.1 fF |
+| vbs | 40 fF | 21.5 fF |
+| imaster | 20 fF | 3.1 fF |
+| iout1 | none | 1.9 fF |
+| pd | none | 89.9 fF |
