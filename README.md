@@ -36,18 +36,32 @@ The pd pin powers the macro down: every gate goes to its off rail, the
 outputs sink nothing, the supply current falls under a nanoamp, and the
 start-up latch is armed, so pd falling starts the core as power-on does.
 
-The trim DAC and the output mirrors are drawn in Magic Tcl from the kit's
-device generators and extracted, and every bench simulates their extracted
-netlists. The other blocks are simulated from their schematics.
+Every block is drawn by a short Magic Tcl script from the kit's device
+generators, and every bench of the macro simulates the blocks' extracted
+netlists (capacitance only), joined by the straps' loads from the assembled
+macro's extraction. A sixth script places the five blocks into the macro,
+481.55 by 123.75 um (59,592 um^2), and Magic writes its LEF.
 
-| block | drawn as | area |
+| block | drawn as | size |
 |---|---|---|
 | trim_dac | 13 by 13 unit cells (11 by 11 core, ring of dummies), bits and base point-symmetric about the centre, switch row under the array | 369 by 79.4 um |
-| out_mirrors | two interdigitated rows of bottoms and tops, each branch common-centroid, a dummy at each end | 5289 um^2 |
+| out_mirrors | two interdigitated rows of bottoms and tops, each branch common-centroid, a dummy at each end | 112.1 by 47.2 um |
+| bias_core | MN1, MN2 and MN5 as one array of 19 units with MN1 and MN5 at its centre, MP1 and MP2 ABBA, R_P's 31 segments spread through R_C's 420 in one row, the MIM over the resistors | 378.0 by 37.8 um |
+| startup | leaker, copy, sink and threshold in one band, the latch and pd logic beside it | 41.3 by 28.3 um |
+| trim_cmp | switches and both inverters in two rows, the input kept away from the output metal | 31.1 by 18.7 um |
+| snorra | the five blocks in a fixed floorplan, joined by metal 4 straps in a channel between the DAC and the reference | 481.6 by 123.8 um |
+
+![macro](doc/snorra.png)
 
 ![trim DAC](doc/trim_dac.png)
 
 ![output mirrors](doc/out_mirrors.png)
+
+![reference](doc/bias_core.png)
+
+![start-up](doc/startup.png)
+
+![comparator](doc/trim_cmp.png)
 
 ## Results
 
@@ -171,12 +185,14 @@ make test    # pytest and signoff run on each configuration in signoff/, side by
 
 Both install the Python packages they need (numpy, scipy, matplotlib, pytest) with pip.
 `make` builds the co-simulation image of the trim logic
-(`build/rtl/trim_cosim.vvp`) with Icarus Verilog and the GDS of the drawn
-blocks (`build/gds/`) with Magic. Longer runs are make targets outside CI:
+(`build/rtl/trim_cosim.vvp`) with Icarus Verilog and the layout with Magic:
+`make layout` alone writes each block's GDS to `build/gds/BLOCK.gds`, then
+the macro's `build/gds/snorra.gds` and its LEF `build/gds/snorra.lef`.
+Neither is committed. Longer runs are make targets outside CI:
 
 | target | does |
 |---|---|
-| `make pngs` | renders `doc/trim_dac.png` and `doc/out_mirrors.png` from the GDS with KLayout |
+| `make pngs` | renders each block's picture and the macro's (`doc/*.png`) from the GDS with KLayout |
 | `make ramps` | start-up from supply ramps of 1 us to 10 ms at every corner |
 | `make crossings` | each block's shortest bench and the trim bench at the crossing corners |
 | `make dips` | recovery from one supply dip of 0 to 1.5 V held 10 us to 10 ms at five corners, and the dip map `doc/plot_dips.png` |
@@ -196,7 +212,7 @@ fails and stands in `signoff/pending` gives SIGNOFF OPEN instead.
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `snorra.spice` |
-| `layout/` | the Magic Tcl scripts of the drawn blocks, and the PNG renderer |
+| `layout/` | the Magic Tcl scripts of the five blocks and of the macro, and the PNG renderer |
 | `rtl/` | the trim search, its `d_cosim` wrapper and the real-number model |
 | `flow/` | the stock OpenROAD flow's settings and constraints for the trim search |
 | `benches/` | ngspice testbenches, one a figure group, and the SystemVerilog testbenches of the model and the logic |
