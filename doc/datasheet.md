@@ -9,10 +9,11 @@ A comparator on output 1 and a successive-approximation search in
 SystemVerilog find the trim code against a tester current, and the code is
 then blown into fuses.
 
-The trim DAC and the output mirrors are drawn in Magic from the kit's device
-generators, and every whole-macro figure below simulates their extracted
-netlists (capacitance only). The core, the start-up circuit and the comparator
-are simulated from their schematics.
+Every block is drawn in Magic from the kit's device generators, and every
+whole-macro figure in the results table simulates the blocks' extracted
+netlists (capacitance only), joined by the straps' loads from the assembled
+macro's extraction. The main search is also run once on the whole macro
+extracted as one.
 
 ## Pins
 
@@ -260,14 +261,51 @@ the drain at 0.9 V. Output 1 carries 0.58 pA/sqrt(Hz) at 1 kHz and
 
 ## Layout
 
-| block | drawn as | area |
+The macro is 481.55 by 123.75 um (59,592 um^2) on metal 1 to 4 and the
+kit's MIM layer. Every block is drawn by a Magic Tcl script from the kit's
+device generators, and `layout/snorra.tcl` places them and joins them with
+straight straps. `make layout` writes the GDS and the LEF (`build/gds/`).
+The LEF is a block macro whose pins lie on their own metal at the edges.
+Obstructions cover the rest of the macro on metal 1 to 4, so a router keeps
+off it and reaches only the pins.
+
+| pin | edge | layer | position (um from the lower left corner) |
+|---|---|---|---|
+| vdd | left | metal 4 | y = 85.0 |
+| vss | left | metal 4 | y = 83.7 |
+| pd | left | metal 4 | y = 82.6 |
+| t0 to t4, th | bottom | metal 3 | x = 32.2, 60.2, 88.2, 116.2, 144.2, 172.2 |
+| iout1 to iout4 | right | metal 3 | y = 43.0, 41.0, 39.0, 37.0 |
+| cmp_out | right | metal 3 | y = 53.9 |
+| cmp_en, cmp_rst | top | metal 3 | x = 433.5, 443.5 |
+
+| block | drawn as | size |
 |---|---|---|
 | trim_dac | 13 by 13 unit cells (11 by 11 core, ring of dummies), bits and base point-symmetric about the centre, switch row under the array | 369 by 79.4 um |
-| out_mirrors | two interdigitated rows of bottoms and tops, each branch common-centroid, a dummy at each end | 5289 um^2 |
+| out_mirrors | two interdigitated rows of bottoms and tops, each branch common-centroid, a dummy at each end | 112.1 by 47.2 um |
+| bias_core | MN1, MN2 and MN5 as one array of 19 units with MN1 and MN5 at its centre, MP1 and MP2 ABBA, R_P's 31 segments spread through R_C's 420 in one row, the MIM over the resistors | 378.0 by 37.8 um |
+| startup | leaker, copy, sink and threshold in one band, the latch and pd logic beside it | 41.3 by 28.3 um |
+| trim_cmp | switches and both inverters in two rows, the input kept away from the output metal | 31.1 by 18.7 um |
+
+The reference lies upside down over the DAC, with the start-up beside it,
+and a channel of metal 4 straps between them carries vbs, vbn, vbp, pd and
+the supplies. The mirrors stand at the DAC's imaster end, and the
+comparator stands on the mirrors next to iout1. The straps' capacitance, from
+the macro's extraction less each block's own, is in the top netlist:
+vbp 47.0 fF, vbn 39.1 fF, vbs 21.5 fF, imaster 3.1 fF, iout1 1.9 fF and pd
+89.9 fF.
+
+![macro](snorra.png)
 
 ![trim DAC](trim_dac.png)
 
 ![output mirrors](out_mirrors.png)
+
+![reference](bias_core.png)
+
+![start-up](startup.png)
+
+![comparator](trim_cmp.png)
 
 ## Rows not met
 
