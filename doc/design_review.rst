@@ -234,7 +234,7 @@ calculation, of the plan for the new start-up, the layout and the model.
      - serious
      - Every terminal of a dummy on vdd (PMOS) or vss (NMOS), so LVS drops
        it as shorted.
-     - ``lvs`` of ``trim_dac`` and ``out_mirrors``
+     - ``lvs`` of every drawn block and of the assembled macro
    * - 23
      - Single cells of the DAC. Bit 0 and the two half cells cannot each be
        centred on the array.
@@ -254,8 +254,10 @@ calculation, of the plan for the new start-up, the layout and the model.
      - minor
      - A test reads each script's placement table and prints the centroid
        offsets and the DAC's worst step error under a linear gradient, with
-       a deliberately clustered placement as a case.
-     - ``tests/test_placement_dac.py``, ``tests/test_placement_mirrors.py``
+       a deliberately clustered placement as a case. The reference's test
+       adds R_C/R_P under the same gradient.
+     - ``tests/test_placement_dac.py``, ``tests/test_placement_mirrors.py``,
+       ``tests/test_placement_bias_core.py``
    * - 26
      - Admittance fit weighting. \|Y\| spans about 350:1 up to 1 MHz, so an
        unweighted fit of real and imaginary parts loses g.

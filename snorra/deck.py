@@ -11,7 +11,7 @@ from .measure import MeasureError, command_bench
 ROOT = Path.cwd()
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
-PROBE = re.compile(r"@m\.((?:\w+\.)+)(\w+)\.(m\w+)\[")
+PROBE = re.compile(r"@m\.((?:\w+\.)+)(\w+)\.(m\w+)\[(\w+)\]")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILED = re.compile(r"^\s*(error\b|meas\b.*\bfailed)", re.I)
 
@@ -53,14 +53,20 @@ def instance_cell(cells, parent, instance):
 
 # PROBE MAPPING
 def find_device(schematic, drawn, device):
-    """The drawn device whose model, size, gate, bulk and channel nets equal the schematic device's."""
+    """The drawn devices that make up a schematic device, each with the sign of its drain current.
+
+    One drawn device of the same model, size, gate, bulk and pair of channel
+    nets is the device. Failing that, devices of its length on those nets
+    whose widths add up to its width are its fingers. The sign is -1 where
+    the extraction swapped drain and source.
+    """
     want = None
     for words in schematic["elements"]:
         if words[0].lower() == device:
             want = mosfet(words)
     if want is None:
         raise MeasureError(f"the schematic has no device {device}")
-    found = []
+    candidates = []
     for words in drawn["elements"]:
         if not words[0].lower().startswith("x") or len(words) < 6:
             continue
@@ -69,32 +75,56 @@ def find_device(schematic, drawn, device):
         except (KeyError, ValueError, IndexError):
             continue
         if (have["model"] == want["model"] and have["g"] == want["g"] and have["b"] == want["b"]
-                and {have["d"], have["s"]} == {want["d"], want["s"]}
-                and abs(have["w"] - want["w"]) < 1e-6 and abs(have["l"] - want["l"]) < 1e-6):
-            found.append(words[0].lower())
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} drawn devices match {device} ({want}), not one")
-    return found[0]
+                and {have["d"], have["s"]} == {want["d"], want["s"]} and abs(have["l"] - want["l"]) < 1e-6):
+            sign = 1 if have["d"] == want["d"] else -1
+            candidates.append((words[0].lower(), sign, have["w"]))
+    whole = [(name, sign) for name, sign, width in candidates if abs(width - want["w"]) < 1e-6]
+    if len(whole) == 1:
+        return whole
+    if not whole and candidates and abs(sum(width for _, _, width in candidates) - want["w"]) < 1e-6:
+        return [(name, sign) for name, sign, _ in candidates]
+    raise MeasureError(f"the drawn devices on the nets of {device} ({want}) are {candidates}, "
+                       "neither one device nor fingers of its width")
 
 
 def map_probes(text, cells, top_cell, root=ROOT):
-    """Replace each @m.PATH.DEVICE.MODEL[...] whose device the drawn block renamed."""
+    """Replace each @m.PATH.DEVICE.MODEL[PARAMETER] whose device the drawn block renamed.
+
+    A device drawn as fingers becomes the signed sum of their currents, which
+    only an expression can hold, so such a probe in a save or a measure fails.
+    """
     schematics = {}
 
-    def replace(match):
+    def drawn_devices(match):
         path = match.group(1).rstrip(".").split(".")
         device = match.group(2).lower()
         cell = top_cell
         for instance in path[1:]:
             cell = instance_cell(cells, cell, instance.lower())
         if any(words[0].lower() == device for words in cells[cell]["elements"]):
-            return match.group(0)
+            return [(device, 1)]
         if cell not in schematics:
             schematics[cell] = subcircuits((root / "spice" / f"{cell}.spice").read_text())[cell]
-        name = find_device(schematics[cell], cells[cell], device)
-        return f"@m.{match.group(1)}{name}.{match.group(3)}["
+        return find_device(schematics[cell], cells[cell], device)
 
-    return PROBE.sub(replace, text)
+    lines = []
+    for line in text.splitlines():
+        command = line.split()[0].lower() if line.split() else ""
+
+        def replace(match):
+            devices = drawn_devices(match)
+            probes = [f"@m.{match.group(1)}{name}.{match.group(3)}[{match.group(4)}]" for name, _ in devices]
+            if len(devices) == 1:
+                return probes[0]
+            if command in (".save", "save"):
+                return " ".join(probes)
+            if command == "meas" or match.group(4).lower() != "id":
+                raise MeasureError(f"{match.group(2)} is drawn as fingers, so only a let can sum its id: {line.strip()}")
+            terms = [f"{'+' if sign > 0 else '-'} {probe}" for (_, sign), probe in zip(devices, probes)]
+            return "(" + " ".join(terms).lstrip("+ ") + ")"
+
+        lines.append(PROBE.sub(replace, line))
+    return "\n".join(lines)
 
 
 # DECK

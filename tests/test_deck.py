@@ -27,8 +27,24 @@ def test_schematic_devices_keep_their_names():
 
 
 def test_twin_devices_fail():
-    with pytest.raises(MeasureError, match="2 drawn devices"):
+    with pytest.raises(MeasureError, match="neither one device nor fingers"):
         built("twins.spice")
+
+
+def test_fingers_sum_with_their_signs():
+    text = built("fingers.spice")
+    assert ("let mirror = abs((@m.xdut.xcore.x0.msky130_fd_pr__pfet_01v8[id] "
+            "- @m.xdut.xcore.x2.msky130_fd_pr__pfet_01v8[id]))") in text
+
+
+def test_fingers_in_a_measure_fail():
+    with pytest.raises(MeasureError, match="fingers"):
+        build(CASES / "measure.sp", CASES / "header.spice", CASES / "fingers.spice", root=CASES)
+
+
+def test_fingers_in_a_save_are_listed():
+    text = build(CASES / "save.sp", CASES / "header.spice", CASES / "fingers.spice", root=CASES)
+    assert ".save @m.xdut.xcore.x0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.x2.msky130_fd_pr__pfet_01v8[id]" in text
 
 
 # INCLUDES AND PARAMETERS

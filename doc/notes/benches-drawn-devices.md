@@ -12,8 +12,11 @@ those decks would have failed.
   writes the deck with signoff's header and netlist, and for each probe
   into a block whose netlist lacks the named device it looks the device up
   in the block's schematic and finds the one drawn device with the same
-  model, size, gate, bulk and pair of channel nets. No match, or more than
-  one, fails the run.
+  model, size, gate, bulk and pair of channel nets. A device drawn as
+  fingers (MNB is six of w = 3) becomes the sum of its fingers' currents,
+  each signed by its drain's side, which a `let` can hold and a `meas`
+  cannot, so such a probe in a `meas` fails. Anything else that does not
+  resolve to exactly the schematic's device fails the run.
 - Every net of each drawn block's own level is labelled, so the lookup
   sees the schematic's net names.
 - An extraction may swap drain and source, so the mismatch deck takes the
