@@ -487,8 +487,8 @@ stack vbs [stripe xmpd_vbs 1] [middle xmpd_vbs]
 # keeps their tracks beside the pd tracks short.
 set x $nmos_x0
 foreach {name w l nf gap} {
-    xmti 0.5 20 1 0.5
-    xmti2 0.5 20 1 1.34
+    xmti 0.5 10 1 0.5
+    xmti2 0.5 10 1 1.34
     xmn3 4 4 1 0.92
     xmn4 2 2 1 0.62
     xmn5c 1 4 1 0
@@ -501,11 +501,11 @@ foreach {name w l nf gap} {
     xmpd_vbn 0.42 0.5 1 0.92
     xmpd_d3 0.42 0.5 1 0.92
     xmpd_ak 0.42 0.5 1 0.97
-    xmnb 3 0.5 6 0.92
+    xmnb 3 0.5 3 0.92
     xmnu 1 4 1 0.42
-    xmnm 1 4 1 0.84
-    xmnk 0.5 20 1 0.5
-    xmnk2 0.5 20 1 0
+    xmnm 1 4 2 0.84
+    xmnk 0.42 16.8 1 0.5
+    xmnk2 0.42 16.8 1 0
 } {
     set x [expr {[device $name nfet $w $l $nf $x u [expr {![string match xmnk* $name]}]] + $gap}]
 }
@@ -515,7 +515,9 @@ to_rail xmti2 1
 link xmti xmti2 [middle xmti]
 label_at nt metal1 [expr {([stripe xmti 1] + [stripe xmti2 0]) / 2.0}] [middle xmti]
 gate_link xmti xmti2
-stack vbn [gate_x xmti] [dev xmti bar_y]
+# The vbn riser sits under the pd switch's own vbn riser, clear of the d3
+# riser of the next switch.
+stack vbn [stripe xmpd_vbn 1] [dev xmti bar_y]
 stack at [stripe xmti 0] [middle xmti]
 
 # CTAT and PTAT share
@@ -540,24 +542,27 @@ foreach name $switches net {pd_b vbn d3 ak} {stack $net [stripe $name 1] [middle
 
 # MNB: sources up to the ring, drains on a met2 strap
 set strap_y 34.0
-foreach index {0 2 4 6} {to_rail xmnb $index}
-foreach index {1 3 5} {via 1 [stripe xmnb $index] $strap_y}
-hwire metal2 $strap_y [stripe xmnb 1] [stripe xmnb 5]
+foreach index {0 2} {to_rail xmnb $index}
+foreach index {1 3} {via 1 [stripe xmnb $index] $strap_y}
+hwire metal2 $strap_y [stripe xmnb 1] [stripe xmnb 3]
 stack vbs [stripe xmnb 1] $strap_y metal2
-stack ak [expr {([stripe xmnb 3] + [stripe xmnb 4]) / 2.0}] [dev xmnb bar_y]
+stack ak [expr {([stripe xmnb 2] + [stripe xmnb 3]) / 2.0}] [dev xmnb bar_y]
 
-# I_U mirror
+# I_U mirror. xmnm's two fingers share a source in the middle, and its outer
+# drains are joined on met2.
 to_rail xmnu 1
-to_rail xmnm 0
+to_rail xmnm 1
 gate_link xmnu xmnm
 stack au [stripe xmnu 0] [middle xmnu]
 stack au [gate_x xmnu] [dev xmnu bar_y]
 
 # ak diode. Its two gates are joined by poly under the nk contact and
-# contacted once, beside the drain. A contact bar along 40 um of gate would
-# add some 10 fF to ak, which only a fraction of a nanoamp charges.
+# contacted once, beside the drain. A contact bar along 34 um of gate would
+# add some 8 fF to ak, which only about a nanoamp charges.
 link xmnm xmnk 36.3
-stack ak [stripe xmnm 1] [middle xmnm]
+stack ak [stripe xmnm 0] [middle xmnm]
+via 1 [stripe xmnm 2] [middle xmnm]
+hwire metal2 [middle xmnm] [stripe xmnm 0] [stripe xmnm 2]
 link xmnk xmnk2 36.3
 label_at nk metal1 [expr {([stripe xmnk 1] + [stripe xmnk2 0]) / 2.0}] 36.3
 to_rail xmnk2 1

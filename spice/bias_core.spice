@@ -147,25 +147,29 @@ xmn5c vbs d3 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * mid-rail. It is bounded by G I_T and zero while the reference is dead. It
 * fades out with a few tens of millivolts of vbs still to go, which I_S
 * settles alone, so vbs is never driven past its final value.
-* Unit copy I_U, as one DAC unit
+* Both currents reach ak doubled. The charge and fade times of ak scale with
+* its capacitance over these currents, while their ratio, which sets where the
+* assist stops and how far ak rests from vss, is unchanged.
+* Unit copy I_U, as one DAC unit, mirrored twice onto ak
 xmpkb pk vbs vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpkt au vbs pk vdd sky130_fd_pr__pfet_01v8 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnu au au vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnm ak au vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Copy I_T: 1/160 of MN1's bottom W/L, so it stays well under I_U at every
-* corner and temperature, else MNB would stay on and shift I_S
-xmti at vbn nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmti2 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnm ak au vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; two fingers of xmnu's size
+* Copy 2 I_T: 1/80 of MN1's bottom W/L, so that I_T stays well under I_U at
+* every corner and temperature, else MNB would stay on and shift I_S
+xmti at vbn nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmti2 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmpt at at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmpm ak at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* I_T - I_U into a w/l = 0.5/40 diode, which MNB copies several hundred
-* times (0.4 to 0.8 uA at most over the corners, from simulation). Once I_U
-* wins, xmnm holds ak within 30 mV of vss and MNB is off.
-xmnk ak ak nk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnk2 nk ak vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* l = 0.5 keeps the gate on ak near 75 fF, so MNB fades within a few us of
+* 2 (I_T - I_U) into a w/l = 0.42/33.6 diode, which MNB copies some 1400
+* times, so the largest pull is as before. Minimum width keeps the diode's
+* gate small for its W/L. Once I_U wins, xmnm holds ak within 30 mV of vss
+* and MNB is off.
+xmnk ak ak nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnk2 nk ak vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l = 0.5 keeps the gate on ak near 40 fF, so MNB fades within a few us of
 * I_U passing I_T
-xmnb vbs ak vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmnb vbs ak vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * POWER-DOWN
 * pd sends every gate of the core to its off rail. Every switch here sits on a
