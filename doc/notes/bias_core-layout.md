@@ -9,7 +9,7 @@ The block is 377.7 um wide and 37.5 um high inside its substrate ring, and its G
 - **Resistor row** (y 1.1 to 25.2). The segments (w = 0.35, l = 20) are one generator cell at a pitch of 0.83 um. Neighbouring segments of one chain are joined by metal 1 straps at their ends. R_C jumps over each R_P segment on a metal 2 strap, and R_P's own links run on metal 2 beside them. R_P enters at s2 on the left, R_C at x on the right. Both end on vss, R_C through the left dummy and R_P straight down to the ring.
 - **Unit array** (x 1.2 to 105.8). MN1, MN2 and MN5 are 19 identical units and two dummies at a pitch of 5 um. Each unit is a bottom (4/4) under a top (four fingers of 4/0.5), their gates joined by a poly bridge. A metal 1 bar between the two rows joins the bottom drain to the top sources, and metal 2 tracks over the array carry s2, n1, n2, vbp, g2 and vbn. MN5's unit stands between MN1's two units at the centre.
 - **PMOS rows** (x 107.5 to 258.5, one n-well). The upper row holds the mirror (D A B B A D, with MP1 as A and MP2 as B), MP3f to MP3j and the I_T mirror (xmpt, xmpm). The lower row holds MP3a to MP3e, the I_U copy (xmpkb, xmpkt), the pd inverter's pfet and the two pd pfets. The vdd tap runs between the rows. All gates on vbp are joined on the upper row's metal 2 track and by metal 1 under the lower row.
-- **NMOS rows** (x 260.1 to 326.2). The lower row holds the I_T copy (xmti, xmti2), MN3, MN4 and MN5c with their sources down to the substrate tap. The upper row holds the pd switches and the inverter's nfet, MNB, the I_U mirror (xmnu, xmnm) and the ak diode (xmnk, xmnk2), with their sources up to the ring.
+- **NMOS rows** (x 260.1 to 321.7). The lower row holds the I_T copy (xmti, xmti2), MN3, MN4 and MN5c with their sources down to the substrate tap. The upper row holds the pd switches and the inverter's nfet, MNB, the I_U mirror (xmnu, xmnm) and the ak diode (xmnk, xmnk2), with their sources up to the ring.
 - **xrl2 and xrl4.** xrl2 stands between the unit array and the n-well, so g2 stays on the array. xrl4 stands right of MN5c.
 - **MIM** at x = 355 um over the resistor row. The top plate reaches the d3 track on metal 4, and the bottom plate goes down to the ring on metal 3.
 
@@ -44,14 +44,14 @@ Each group is mirror-symmetric about the centre of its table, so every centroid 
 
 ## Results
 
-From `signoff run signoff/bias_core.toml` on 2026-12-26 (06:22 UTC), on the extracted layout:
+From `signoff run signoff/bias_core.toml` on 2026-12-26 (06:47 UTC), on the extracted layout:
 
 | item | result |
 |---|---|
 | area (bounding box) | 14,269 um^2 |
 | drc | no violation (kit KLayout deck and Magic) |
-| lvs | 527 devices and 6 ports match, 3 s |
-| pex | 950 fF of wiring, 3 s |
-| core_pm at tt, ss_cold, ff_hot | 81.6, 82.8 and 80.1 deg (at least 45) |
+| lvs | 525 devices and 6 ports match, 3 s |
+| pex | 939 fF of wiring, 3 s |
+| core_pm at tt, ss_cold, ff_hot | 81.3, 82.4 and 79.8 deg (at least 45) |
 
-The schematic without its wire-load estimates gives 83.2, 84.0 and 82.1 deg (`signoff sim signoff/bias_core.toml loop --schematic` at each corner). The CTAT loop's unity-gain frequency at tt falls from 145 kHz to 124 kHz, mostly from the 31 fF of wiring on d3 against the 5 fF that the schematic estimated. The largest wiring loads are vbp (145 fF), g2 (87 fF) and vbn (73 fF), all gate nets of the beta multiplier that carry between 0.8 and 3 pF of gate. The slew-assist nodes carry 16 fF (ak), 19 fF (au) and 6 fF (at). Their effect on the wake-up time is in [Reference wiring and the wake-up time](bias_core-wake-wiring.md).
+The schematic without its wire-load estimates gives 83.2, 84.0 and 82.1 deg (`signoff sim signoff/bias_core.toml loop --schematic` at each corner). The CTAT loop's unity-gain frequency at tt falls from 145 kHz to 124 kHz, mostly from the 31 fF of wiring on d3 against the 5 fF that the schematic estimated. The largest wiring loads are vbp (145 fF), g2 (87 fF) and vbn (73 fF), all gate nets of the beta multiplier that carry between 0.8 and 3 pF of gate. The slew-assist nodes carry 14 fF (ak), 20 fF (au) and 6 fF (at). Their effect on the wake-up time is in [Reference wiring and the wake-up time](bias_core-wake-wiring.md), and the sizes of the assist in [bias_core: slew assist sized for the wake-up time](bias_core-wake-slew.md).

@@ -59,3 +59,5 @@ previous sum over the DAC's 52 diode units within 0.11 % (99.39 against
 schematics). Over the 40 samples of
 `signoff sim signoff/snorra.toml mismatch --corner tt -j 3`, I_S spans 95.9
 to 104.5 nA with a sigma of 1.99 nA.
+
+We later doubled both currents on ak and resized the diode and MNB for a shorter wake-up (see "bias_core: slew assist sized for the wake-up time").

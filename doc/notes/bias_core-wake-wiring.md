@@ -25,3 +25,5 @@ ak now carries 16 fF, au 19 fF and at 6 fF.
 | ff_hot | 106.0 us | 117.0 us | 1.36 |
 
 The limits are 200 us and 2. At ss_cold each femtofarad on ak still costs about 0.5 us. With every wiring capacitor of the core deleted the deck reads 178.5 us, so 20 of the 23 us come from wiring, most of it on short routes or on the poly of the l = 20 gates. The margin of 1.4 us holds only while the macro adds nothing to at, au or ak.
+
+We have since cut the gate on ak and doubled the currents that charge it (see "bias_core: slew assist sized for the wake-up time").
