@@ -141,10 +141,10 @@ xmn5c vbs d3 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * SLEW ASSIST ON VBS
 * The DAC hangs tens of pF of gate on vbs, and I_S alone needs over 200 us to
-* pull it from vdd after power-up. MNB adds a pull of G (I_T - I_U), where I_U
+* pull it from vdd after power-up. MNB adds a pull of 2G (I_T - I_U), where I_U
 * is one DAC unit's copy of I_S (1.9 nA at the end) and I_T a copy of I_P near
 * 0.7 nA. It is proportional and has no trip point, so nothing rests at
-* mid-rail. It is bounded by G I_T and zero while the reference is dead. It
+* mid-rail. It is bounded by 2G I_T and zero while the reference is dead. It
 * fades out with a few tens of millivolts of vbs still to go, which I_S
 * settles alone, so vbs is never driven past its final value.
 * Both currents reach ak doubled. The charge and fade times of ak scale with
@@ -161,7 +161,7 @@ xmti at vbn nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps
 xmti2 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmpt at at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmpm ak at vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 2 (I_T - I_U) into a w/l = 0.42/33.6 diode, which MNB copies some 1400
+* 2 (I_T - I_U) into a w/l = 0.42/33.6 diode, which MNB copies G = 1440
 * times, so the largest pull is as before. Minimum width keeps the diode's
 * gate small for its W/L. Once I_U wins, xmnm holds ak within 30 mV of vss
 * and MNB is off.
