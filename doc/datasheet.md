@@ -293,7 +293,7 @@ the supplies. The mirrors stand at the DAC's imaster end, and the
 comparator stands on the mirrors next to iout1. The straps' capacitance, from
 the macro's extraction less each block's own, is in the top netlist:
 vbp 47.0 fF, vbn 39.1 fF, vbs 21.5 fF, imaster 3.1 fF, iout1 1.9 fF and pd
-89.9 fF.
+90.0 fF.
 
 ![macro](snorra.png)
 

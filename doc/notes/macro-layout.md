@@ -41,7 +41,7 @@ The four output lines leave the mirrors at a pitch of 0.5 um on metal 2. Each tu
 
 ## Results
 
-From `signoff run signoff/snorra_macro.toml --only drc,lvs,lef` and `signoff extract` on 2026-12-26 (06:30 UTC):
+From `signoff run signoff/snorra_macro.toml --only drc,lvs,lef` and `signoff extract` on 2026-12-26 (07:12 UTC, after the slew assist's resizing):
 
 | item | result |
 |---|---|
@@ -64,4 +64,4 @@ The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, 
 | vbs | 40 fF | 21.5 fF |
 | imaster | 20 fF | 3.1 fF |
 | iout1 | none | 1.9 fF |
-| pd | none | 89.9 fF |
+| pd | none | 90.0 fF |
