@@ -1,6 +1,5 @@
 """Runs a plain bench deck as a command bench, with its device probes found in the extracted blocks."""
 
-import os
 import re
 import subprocess
 import sys
