@@ -17,6 +17,11 @@ the ``mismatch`` bench prints, named under finding 3, was 2.0 % in that run,
 against 1 % for the own stretch row ``is_sigma``; it gates nothing and stands
 in ``signoff/pending``.
 
+With every block drawn, the rows and tests named under "Covered by" were run
+again in the ``.ci/run`` of a fresh clone of main at 15bb312 on 2026-12-26,
+07:09 UTC. All seven configurations, the macro's and each block's included,
+ended with SIGNOFF PASS, every row named was met, and is_sigma read 1.9 %.
+
 Findings 1 to 3 came from the first reference, which set its drift with the
 difference of two resistors. The reference is now a PTAT current summed with a
 V_GS/R current, both over res_high_po, in a ratio set by the resistor mix.
@@ -357,4 +362,6 @@ in the README.
      - One pd deck and one dip deck (four dips in turn) per corner, the
        re-arm margin over mismatch on a shortened start-up run, and CI's
        CPU time printed beside its wall time.
-     - ``.ci/run``'s printed times, recorded in the README
+     - ``.ci/run``'s printed times, recorded in the README (1231 s of wall
+       time with every block drawn); the per-block rows ``core_pm``,
+       ``startup_ramp10`` and ``cmp_resolution``

@@ -16,3 +16,11 @@ The extracted blocks add capacitance but few nodes, so no deck grew. The
 block configurations add little: extraction and LVS take 1 to 16 s each
 (the macro's are the longest), and the reference's, start-up's and
 comparator's own rows run one short deck at each corner.
+
+The whole `.ci/run` of a fresh clone of main at 15bb312 (2026-12-26, 07:09
+to 07:30 UTC, every block drawn, seven configurations) took 1231 s of wall
+time and 142 min of user CPU time on 8 cores, against 922 s and 106 min
+with two blocks drawn and three configurations (b035f25). `signoff run
+signoff/snorra.toml` is still the longest part. No deck was shortened and
+no row dropped.
+
