@@ -65,9 +65,13 @@ The other rows that the assist can reach:
 
 Once settled, I_T stays well under I_U and MNB carries nothing that counts against I_S (about 100 nA). The figures are read at the end of the pd bench's deck, 400 us after pd falls:
 
-| corner | 2 I_T | I_U | v(ak) | MNB, now | MNB, before |
+| corner | 2 I_T | I_U (xmnm sinks twice this) | v(ak) | MNB, now | MNB, before |
 |---|---|---|---|---|---|
 | ss_cold | 1.43 nA | 1.74 nA | 12.8 mV | 0.06 pA | 0.13 pA |
 | ff_hot (70 C) | 2.62 nA | 2.12 nA | 25.6 mV | 26 pA | 54 pA |
 
-The mismatch bench reads MNB through `snorra.deck`, which looks for one drawn device of the schematic's width and finds none once MNB is drawn in fingers. This holds for the previous layout's six fingers as well, so the bench does not run with the drawn core. We ran its deck instead with MNB's three fingers probed by name, over the same 40 samples at tt. I_S spans 94.6 to 102.1 nA with a sigma of 1.85 nA (1.9 %), and release_ratio is at least 16.0. The previous layout, probed the same way, gives 1.71 nA and 16.1. The nominal I_S is 99.41 nA in both, so the difference is in the draws, which the extraction assigns to renumbered devices.
+`snorra.deck` first looked for one drawn device of the schematic's width and
+found none once MNB was drawn in fingers, so the mismatch bench could not
+run with the drawn core. It now sums the fingers. In the `.ci/run` of main at
+15bb312 (2026-12-26, 07:09 UTC) the I_S spread over the 40 samples at tt was
+1.9 % (is_sigma) and the smallest release ratio 15.99.
