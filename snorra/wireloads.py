@@ -48,8 +48,10 @@ def loads(macro, extracted, schematics):
 
     result = {}
     for net in NETS:
+        if net not in macro_totals:
+            raise ValueError(f"{macro} holds no net {net}: label it in the macro's layout")
         inside = sum(block_totals[block].get(port, 0.0) for block, port in connections.get(net, []))
-        result[net] = macro_totals.get(net, 0.0) - inside
+        result[net] = macro_totals[net] - inside
     return result
 
 

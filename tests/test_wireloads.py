@@ -22,3 +22,10 @@ def test_strap_is_the_macro_less_its_blocks():
     assert found["iout1"] == pytest.approx(2e-15)
     assert found["vbs"] == pytest.approx(15e-15)
     assert found["imaster"] == pytest.approx(5e-15)
+
+
+def test_unlabelled_net_fails(tmp_path):
+    macro = tmp_path / "macro.spice"
+    macro.write_text((CASES / "macro.spice").read_text().replace("vbn", "a_12_34#"))
+    with pytest.raises(ValueError, match="vbn"):
+        loads(macro, CASES / "extracted", CASES / "spice")

@@ -6,4 +6,5 @@ C2 vbs vss 1.2e-13
 C3 imaster vbs 3f
 C4 imaster vss 9f
 C5 iout1 vss 4.7f
+C6 pd vss 1f
 .ends snorra
