@@ -249,13 +249,11 @@ and peak at 1.28 times final.
 A supply dip that stops the core re-arms the start-up latch, so the core
 starts again as at power-on. The map below is one run of the whole macro per
 cell, each with one dip from the corner's supply, falling and returning in
-10 us (`make dips`, 2026-12-26 01:55 to 02:15 UTC, DAC and mirrors
-extracted, other blocks schematic, before the slew assist was resized). Every
-cell is back within 5 % within 159 us of the return. The largest output peak
-after a return is 1.88 times the settled current, at ff_res_high after a 0 V
-dip held 10 us. The map was not run again with every block drawn. The dip
-deck of the results run, with every block extracted, is back within 148 us
-at ss_cold, its worst corner.
+10 us (`make dips`, 2026-12-26 07:39 to 08:03 UTC, main at 15bb312, every
+block extracted). Every cell is back within 5 % within 153 us of the return,
+the slowest being a 0 V dip held 10 us at ss_cold. The largest output peak
+after a return is 1.81 times the settled current, at ff_res_high after a
+0.3 V dip held 100 us.
 
 ![recovery from one supply dip against its depth and hold](plot_dips.png)
 

@@ -242,3 +242,14 @@ What the map shows for the landed start-up:
 - The two ff crossings, both at 70 C, recover within 127 us in every cell.
 - The largest peak of the map is 1.88, at ff_res_high after a 0 V dip held
   10 us. That corner is outside CI, and the dip_peak limit is 2.
+
+## With every block drawn
+
+We ran the map again once every block was drawn and the slew assist resized
+(`make dips` on main at 15bb312, 2026-12-26 07:39 to 08:03 UTC, every block
+extracted, the top's strap loads from the macro's extraction). All 120 cells
+ran. The slowest cell is a 0 V dip held 10 us at ss_cold, back within 5 % in
+152 us, and the largest peak is 1.81, at ff_res_high after a 0.3 V dip held
+100 us. The slow cells of the earlier map (0.3 V held 1 ms, 0.6 V held
+10 ms) recover within 118 us in this one.
+
