@@ -24,3 +24,8 @@ with two blocks drawn and three configurations (b035f25). `signoff run
 signoff/snorra.toml` is still the longest part. No deck was shortened and
 no row dropped.
 
+A second `.ci/run` of a fresh clone of main at df4b53d (2026-12-26, 08:04 to
+08:29 UTC, the same design with later documents and two small script
+changes) took 1467 s of wall time and 168 min of user CPU time, with the same
+verdicts, so the time varies by some 20 % from run to run on this machine.
+
