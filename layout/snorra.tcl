@@ -151,6 +151,7 @@ foreach name {t0 t1 t2 t3 t4 th} step {0 1 2 3 4 5} {
     via1 $x 2.43
     via2 $x 2.43
     rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.6
+    pin $name m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4 [expr {7 + $step}]
 }
 
 # MIRRORS
@@ -176,10 +177,6 @@ rect m1 440.0 46.9 450.0 47.7
 set right $macro_width
 foreach {name y index} {vdd 85.0 1 vss 83.7 2 pd 82.6 16} {
     pin $name m4 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}] $index
-}
-foreach name {t0 t1 t2 t3 t4 th} step {0 1 2 3 4 5} {
-    set x [expr {32.2 + 28.0 * $step}]
-    pin $name m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4 [expr {7 + $step}]
 }
 
 # outputs: each line turns down on its own riser and runs out at its own height
