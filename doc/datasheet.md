@@ -300,7 +300,8 @@ The reference lies upside down over the DAC, with the start-up beside it,
 and a channel of metal 4 straps between them carries vbs, vbn, vbp, pd and
 the supplies. The mirrors stand at the DAC's imaster end, and the
 comparator stands on the mirrors next to iout1. The straps' capacitance, from
-the macro's extraction less each block's own, is in the top netlist:
+the macro's extraction less each block's own (`python3 -m snorra.wireloads`
+on the extractions of 2026-12-26, 07:12 UTC), is in the top netlist:
 vbp 47.0 fF, vbn 39.1 fF, vbs 21.5 fF, imaster 3.1 fF, iout1 1.9 fF and pd
 90.0 fF.
 

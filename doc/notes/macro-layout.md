@@ -53,6 +53,17 @@ From `signoff run signoff/snorra_macro.toml --only drc,lvs,lef` and `signoff ext
 
 The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, which make writes), because those capacitors stand for the straps that the layout draws.
 
+## Problems met
+
+- The first build had ten metal 3 width errors where a strap turned a
+  corner, because each line stopped at the centre of the other. Lines now
+  run half their width past both ends, so corners are full squares.
+- The via stack from the DAC's vdd strap to the channel left a metal 3 pad
+  under the minimum area (0.24 um^2). A 0.7 by 0.7 um pad of metal 3 is now
+  drawn there.
+- The macro's first LVS failed because the top's wire loads are ideal
+  capacitors. The LVS reads the top without them, as above.
+
 ## Top-level wire loads
 
 `python3 -m snorra.wireloads` takes each net's capacitance in the macro's extraction and subtracts what each block's own extraction holds on its port. What is left is the straps and their coupling, and it replaces the estimates in `spice/snorra.spice`.
