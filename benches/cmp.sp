@@ -15,7 +15,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9
 vout4 iout4 0 0.9
@@ -40,6 +40,11 @@ ren code_high cmp_en 1k
 vrst rst_drive 0 pulse({vdd} 0 50u 20n 20n 50u 100u)
 rrst rst_drive cmp_rst 1k
 rpd pd 0 1k
+* ptat from the row's at (0 flat, 1 PTAT), through 1 kOhm from a level that
+* follows the supply, as a strap to either rail would.
+.param ptat = 0
+eptat ptat_level 0 vdd 0 {ptat}
+rptat ptat_level ptat 1k
 
 * DECISION BUFFER
 xbuf cmp_out 0 0 vdd vdd decision sky130_fd_sc_hd__buf_2

@@ -39,7 +39,7 @@ vdrain drain 0 pwl(0 0 {ramp} 0.9
 + {start2} 0.9 {start2 + fall} {drain * depth2} {start2 + fall + hold} {drain * depth2} {start2 + fall + hold + rise} 0.9
 + {start3} 0.9 {start3 + fall} {drain * depth3} {start3 + fall + hold} {drain * depth3} {start3 + fall + hold + rise} 0.9
 + {start4} 0.9 {start4 + fall} {drain * depth4} {start4 + fall + hold} {drain * depth4} {start4 + fall + hold + rise} 0.9)
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra
 vout1 drain iout1 0
 vout2 drain iout2 0
 vout3 drain iout3 0
@@ -56,6 +56,11 @@ rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
 rpd pd 0 1k
+* ptat from the row's at (0 flat, 1 PTAT), through 1 kOhm from a level that
+* follows the supply, as a strap to either rail would.
+.param ptat = 0
+eptat ptat_level 0 vdd 0 {ptat}
+rptat ptat_level ptat 1k
 
 .option method=gear
 .csparam dip_count = {dips}

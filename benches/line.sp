@@ -3,7 +3,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra
 vout1 iout1 0 0.9
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9
@@ -21,6 +21,11 @@ rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
 rpd pd 0 1k
+* ptat from the row's at (0 flat, 1 PTAT), through 1 kOhm from a level that
+* follows the supply, as a strap to either rail would.
+.param ptat = 0
+eptat ptat_level 0 vdd 0 {ptat}
+rptat ptat_level ptat 1k
 
 .control
 * The 1.8 V point is the 9th of the sweep.

@@ -3,7 +3,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 {vdd}
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra
 vout1 iout1 0 0.9
 vout2 iout2 0 0.9
 vout3 iout3 0 0.9
@@ -21,6 +21,11 @@ rth th 0 1k
 ren cmp_en 0 1k
 rrst cmp_rst 0 1k
 rpd pd 0 1k
+* ptat from the row's at (0 flat, 1 PTAT), through 1 kOhm from a level that
+* follows the supply, as a strap to either rail would.
+.param ptat = 0
+eptat ptat_level 0 vdd 0 {ptat}
+rptat ptat_level ptat 1k
 
 .control
 op
@@ -33,12 +38,15 @@ let dev3_pct = 100 * (i(vout3) / average - 1)
 let dev4_pct = 100 * (i(vout4) / average - 1)
 
 * SUMMING CURRENT
-* I_S is read in the core as the three drain currents that the summing diode
-* feeds on vbs (MN4, the MN5 cascode and the slew assist), because no ammeter
-* may sit inside the macro. A drawn block's extraction swaps drain and source
-* at will, so each current is taken as its size.
-let summing = abs(@m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id])
+* I_S is read in the core as the drain currents that the summing diode feeds
+* on vbs (MN4 through its vbs-side switch, the MN5 and MN6 cascodes and the
+* slew assist), because no ammeter may sit inside the macro. In flat mode MN6
+* is off, and with ptat high MN4's switch is, so one sum serves both modes.
+* A drawn block's extraction swaps drain and source at will, so each current
+* is taken as its size.
+let summing = abs(@m.xdut.xcore.xms4v.msky130_fd_pr__nfet_01v8[id])
 let summing = summing + abs(@m.xdut.xcore.xmn5c.msky130_fd_pr__nfet_01v8[id])
+let summing = summing + abs(@m.xdut.xcore.xmn6c.msky130_fd_pr__nfet_01v8[id])
 let summing = summing + abs(@m.xdut.xcore.xmnb.msky130_fd_pr__nfet_01v8[id])
 let is_na = abs(summing) * 1e9
 

@@ -14,7 +14,7 @@
 
 * SUPPLY AND DUT
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra
+xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra
 ccmp_out cmp_out 0 2f
 
 * DRAINS
@@ -38,6 +38,11 @@ ren cmp_en 0 1k
 rrst cmp_rst 0 1k
 vpd pd_drive 0 pwl(0 0 {pd_rise} 0 {pd_rise + edge} {vdd} {pd_fall} {vdd} {pd_fall + edge} 0)
 rpd pd_drive pd 1k
+* ptat from the row's at (0 flat, 1 PTAT), through 1 kOhm from a level that
+* follows the supply, as a strap to either rail would.
+.param ptat = 0
+eptat ptat_level 0 vdd 0 {ptat}
+rptat ptat_level ptat 1k
 
 * Gear integration, as in the start-up bench, keeps ringing out of the
 * settled outputs.

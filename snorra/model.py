@@ -109,7 +109,7 @@ def reference_deck(header, netlist, master_v):
     cold, hot, temp_step = GRID_TEMP
     lines = header_lines(header, netlist, "* snorra model: reference and DAC over supply and temperature")
     lines += [
-        "xcore vdd 0 vbp vbn vbs 0 bias_core",
+        "xcore vdd 0 vbp vbn vbs 0 0 bias_core",
         "xstart vdd 0 vbp vbn 0 startup",
         "xdac vdd 0 vbs t0 t1 t2 t3 t4 th imaster trim_dac",
         "vsupply vdd 0 {vdd}",
@@ -133,12 +133,13 @@ def macro_lines(header, netlist, supply="{vdd}"):
     lines += [
         f'.include "{ROOT / "spice/snorra.spice"}"',
         f"vsupply vdd 0 {supply}",
-        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra",
+        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra",
         *[f"vout{out} iout{out} 0 {DRAIN_V}" for out in range(1, 5)],
         "ccmp_out cmp_out 0 2f",
         "ren cmp_en 0 1k",
         "rrst cmp_rst 0 1k",
         "rpd pd 0 1k",
+        "rptat ptat 0 1k",
     ]
     return lines
 

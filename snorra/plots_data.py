@@ -142,12 +142,13 @@ def common_lines(title, header, netlist):
         f'.include "{ROOT / "spice/snorra.spice"}"',
         "",
         "* DUT",
-        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra",
+        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra",
         "ccmp_out cmp_out 0 2f",
         "rth th 0 1k",
         "ren cmp_en 0 1k",
         "rrst cmp_rst 0 1k",
         "rpd pd 0 1k",
+        "rptat ptat 0 1k",
     ]
 
 

@@ -49,6 +49,15 @@ def pd_pulse(environment):
     return rise, fall
 
 
+def ptat_level(environment):
+    """The ptat pin's level asked for with --at ptat=0 or 1 (0, flat mode, when not asked)."""
+    text = environment.get("SIGNOFF_PTAT", "0")
+    level = finite_number("SIGNOFF_PTAT", text)
+    if level not in (0, 1):
+        raise MeasureError(f"ptat must be 0 or 1, not {text}")
+    return int(level)
+
+
 def top_include(netlist):
     """The top's schematic, unless the netlist holds the drawn macro."""
     if re.search(r"^\.subckt\s+snorra\s", Path(netlist).read_text(), re.M | re.I):
@@ -56,7 +65,7 @@ def top_include(netlist):
     return f'.include "{ROOT / "spice/snorra.spice"}"'
 
 
-def deck(header, netlist, vdd, tester_na, pulse=None):
+def deck(header, netlist, vdd, tester_na, pulse=None, ptat=0):
     lines = [
         "* snorra trim search and code sweep",
         f'.include "{header}"',
@@ -65,7 +74,10 @@ def deck(header, netlist, vdd, tester_na, pulse=None):
         "",
         "* SUPPLY AND DUT",
         f"vsupply vdd 0 {vdd}",
-        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd snorra",
+        "xdut vdd 0 iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat snorra",
+        "* The procedure holds ptat at the level that the product ties it to, through trim.",
+        f"vptat ptat_level 0 {ptat * vdd:g}",
+        "rptat ptat_level ptat 1k",
         "vout2 iout2 0 0.9",
         "vout3 iout3 0 0.9",
         "vout4 iout4 0 0.9",
@@ -128,12 +140,12 @@ def deck(header, netlist, vdd, tester_na, pulse=None):
     return "\n".join(lines)
 
 
-def run(folder, header, netlist, vdd, tester_na, pulse=None):
+def run(folder, header, netlist, vdd, tester_na, pulse=None, ptat=0):
     """Run the bench in folder and return its figures."""
     if not VVP.exists():
         raise MeasureError(f"{VVP} is missing: run make first")
     shutil.copy(VVP, folder / "trim_cosim.vvp")
-    (folder / "trim.sp").write_text(deck(header, netlist, vdd, tester_na, pulse))
+    (folder / "trim.sp").write_text(deck(header, netlist, vdd, tester_na, pulse, ptat))
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "trim.log").write_text(log)
@@ -162,7 +174,7 @@ def measure(environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
     tester_na = float(environment.get("SIGNOFF_ITEST_NA", "100"))
-    return run(folder, header, netlist, vdd, tester_na, pd_pulse(environment))
+    return run(folder, header, netlist, vdd, tester_na, pd_pulse(environment), ptat_level(environment))
 
 
 def main():

@@ -21,7 +21,7 @@ x9 n8 n9 vss bias_core_hpo4
 x10 n9 b vss bias_core_hpo4
 .ends bias_core_hpo40
 
-.subckt bias_core vdd vss vbp vbn vbs pd
+.subckt bias_core vdd vss vbp vbn vbs pd ptat
 
 * BETA MULTIPLIER
 * NMOS unit w = 4, l = 4 at 50 nA, each under a w = 16, l = 0.5 top on the
@@ -102,7 +102,7 @@ xmp3i p3h vbp p3i vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 p
 xmp3j p3i vbp d3 vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xmn3 d3 x vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4 vbs g4 x vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn4 m4 g4 x vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Loop-gain injection point (bench source across d3 and g4)
 xrl4 d3 g4 sky130_fd_pr__res_generic_po w=0.33 l=2
@@ -138,6 +138,35 @@ xrc15 c14 vss vss bias_core_hpo4
 xmn5 n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5t d5 vbn n5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn5c vbs d3 d5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PTAT MODE
+* ptat high makes I_S = I_P: MN6, a second half copy of I_P built as MN5, joins
+* vbs, and MN4's drain, which carries I_C, is steered from vbs to vdd. The CTAT
+* loop keeps running, so the change is set by vbs alone. One net, ptat_on_b,
+* low only with ptat high and pd low, drives every mode switch, so pd also
+* turns the mode off.
+xmn6 n6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn6t d6 vbn n6 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MN6's switch is its cascode's gate. Off, g6 sits at vss, MN6c has no
+* channel and d3 sees only the pass pfet's junction, not the 33 fF of an
+* inverted w = 1, l = 4 gate that a drain switch would leave on d3.
+xmn6c vbs g6 d6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* d3 sits 0.7 to 1.3 V up, at least 0.7 V under vdd, so a lone pfet passes it.
+* l = 0.5 holds the off leakage between d3 and vss to picoamps at ff and 70 C.
+xmp6s g6 ptat_on_b d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn6s g6 ptat_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MN4's steering pair. vbs falls to about 0.64 V at ss_cold, too little V_SG
+* for a pfet, so the vbs side is an nfet; w = 1 drops about a millivolt of
+* MN4's 0.15 V of headroom there. The vdd side sees the full supply and is a
+* pfet. Both at l = 0.5, so the off one leaks picoamps at ff and 70 C.
+xms4v vbs ptat_on_b m4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4d m4 ptat_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ptat_on_b = NAND(ptat, pd_b), at l = 0.5 as the pd inverter, because one
+* device of it is off across the supply in either state.
+xmpa1 ptat_on_b ptat vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpa2 ptat_on_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmna1 ptat_on_b ptat na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmna2 na pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SLEW ASSIST ON VBS
 * The DAC hangs tens of pF of gate on vbs, and I_S alone needs over 200 us to

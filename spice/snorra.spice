@@ -1,6 +1,6 @@
 * SNORRA TOP
-.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd
-xcore vdd vss vbp vbn vbs pd bias_core
+.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat
+xcore vdd vss vbp vbn vbs pd ptat bias_core
 xstart vdd vss vbp vbn pd startup
 xdac vdd vss vbs t0 t1 t2 t3 t4 th imaster trim_dac
 xmir vss imaster iout1 iout2 iout3 iout4 pd out_mirrors

@@ -24,7 +24,7 @@ vrail rail vss 1.8
 xmp2a diode diode rail rail sky130_fd_pr__pfet_01v8
 icore diode vss pwl({core})
 .ends stub_core
-.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd
+.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat
 xcore vss stub_core
 {outputs}
 rcmp cmp_out vss 1meg

@@ -13,7 +13,7 @@ DECK = ROOT / "benches" / "pd.sp"
 # wrong way or at the wrong time reads as a run current.
 STUB_HEAD = """\
 .param vdd=1.8
-.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd
+.subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat
 bsupply vdd vss i = 400n * (1 - v(pd) / {vdd}) + {idd_off}n * v(pd) / {vdd}
 """
 
