@@ -1,4 +1,4 @@
-* snorra drift of the trimmed outputs from 0 to 70 C, and DNL of the code sweep
+* snorra drift and PTAT tracking of the trimmed outputs from 0 to 70 C, and DNL of the code sweep
 .include spice/snorra.spice
 
 * SUPPLY AND DUT
@@ -124,8 +124,18 @@ if drift_hot gt drift_pct
   let drift_pct = drift_hot
 end
 
+* PTAT TRACKING
+* Each output against I(27 C) T / 300.15 K. Flat mode prints it too, where it
+* reads about 12 % by design.
+let tracking_pct = 100 * vecmax(abs(cold / room * 300.15 / 273.15 - 1))
+let tracking_hot = 100 * vecmax(abs(hot / room * 300.15 / 343.15 - 1))
+if tracking_hot gt tracking_pct
+  let tracking_pct = tracking_hot
+end
+
 echo "code = $&best"
 echo "drift_pct = $&drift_pct"
 echo "dnl_lsb = $&dnl_lsb"
+echo "tracking_pct = $&tracking_pct"
 .endc
 .end
