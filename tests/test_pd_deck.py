@@ -10,11 +10,12 @@ DECK = ROOT / "benches" / "pd.sp"
 # Behavioural sources stand in for the macro, so every answer is known. Each
 # output follows its own waveform while pd is low and carries its own off
 # current while pd is high, and the supply does the same, so a pd driven the
-# wrong way or at the wrong time reads as a run current.
+# wrong way or at the wrong time reads as a run current. The ptat pin adds 1 nA
+# to the supply's off current for each volt on it.
 STUB_HEAD = """\
 .param vdd=1.8
 .subckt snorra vdd vss iout1 iout2 iout3 iout4 t0 t1 t2 t3 t4 th cmp_en cmp_rst cmp_out pd ptat
-bsupply vdd vss i = 400n * (1 - v(pd) / {vdd}) + {idd_off}n * v(pd) / {vdd}
+bsupply vdd vss i = 400n * (1 - v(pd) / {vdd}) + ({idd_off}n + 1n * v(ptat)) * v(pd) / {vdd}
 """
 
 STUB_OUTPUT = """\
@@ -34,11 +35,14 @@ def stub(outputs, idd_off=2.5):
     return text + ".ends snorra\n"
 
 
-def run_deck(tmp_path, outputs, idd_off=2.5):
+def run_deck(tmp_path, outputs, idd_off=2.5, params=""):
+    """Figures printed by the deck around the stub. params go last, where
+    signoff puts the values of --at."""
     text = DECK.read_text()
     assert ".include spice/snorra.spice" in text
+    text = text.replace(".include spice/snorra.spice", stub(outputs, idd_off))
     deck = tmp_path / "pd.sp"
-    deck.write_text(text.replace(".include spice/snorra.spice", stub(outputs, idd_off)))
+    deck.write_text(re.sub(r"^\.end\s*$", params + "\n.end\n", text, flags=re.M))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
@@ -114,6 +118,14 @@ def test_worst_off_current_in_either_order(tmp_path, order):
     outputs[order] = {"off": 0.07}
     outputs[3 - order] = {"off": 0.03}
     assert run_deck(tmp_path, outputs)[1]["pd_iout_na"] == pytest.approx(0.07, rel=1e-3)
+
+
+# OUTPUT MODE
+def test_ptat_at_one_holds_the_pin_at_the_supply(tmp_path):
+    code, figures = run_deck(tmp_path, [{}, {}, {}, {}], params=".param ptat=1")
+    assert code == 0
+    assert figures["pd_idd_na"] == pytest.approx(2.5 + 1.8, rel=1e-3)
+    assert figures["wake_time_us"] == pytest.approx(133.33, rel=1e-3)
 
 
 # FAILED WAKE-UP AND DEAD OUTPUTS
