@@ -3,13 +3,19 @@
 `timescale 1ns / 1ps
 
 module snorra_model #(
-  // UNIT CURRENT
+  // UNIT CURRENT, FLAT MODE
   parameter real UNIT_NA     = 100.0 / 52.0,  // I_unit at VDD_REF and TEMP_REF
   parameter real VDD_REF     = 1.8,
   parameter real TEMP_REF    = 27.0,
   parameter real UNIT_PER_V  = 0.0,           // relative change of I_unit per volt of supply
   parameter real UNIT_PER_C  = 0.0,           // and per degree
   parameter real UNIT_PER_C2 = 0.0,
+
+  // UNIT CURRENT, PTAT MODE
+  parameter real PTAT_UNIT_NA     = 100.0 / 52.0,
+  parameter real PTAT_UNIT_PER_V  = 0.0,
+  parameter real PTAT_UNIT_PER_C  = 1.0 / 300.15,  // proportional to absolute temperature
+  parameter real PTAT_UNIT_PER_C2 = 0.0,
 
   // MIRROR RATIO ERRORS
   parameter real ERROR_1 = 0.0,
@@ -43,6 +49,7 @@ module snorra_model #(
   input  logic [4:0] code,
   input  logic       th,
   input  logic       pd,
+  input  logic       ptat = 1'b0,  // high: PTAT mode
   input  real        vdd,
   input  real        temp,    // junction temperature, C
   input  real        drain1,  // output drain voltages, V
@@ -60,17 +67,22 @@ module snorra_model #(
 
   // STATIC PART
   // I_k = I_unit(vdd, T) (36.5 + code + 0.5 (1 - th)) (1 + e_k), with ideal
-  // binary weights.
-  function automatic real unit_current_na(input real supply, input real celsius);
-    real dtemp;
+  // binary weights. Each mode has its own I_unit of the same form.
+  // A change of mode takes effect at once here, where the macro's vbs
+  // settles over tens of microseconds, because ptat is static in use.
+  function automatic real unit_current_na(input real supply, input real celsius, input logic proportional);
+    real dvdd, dtemp;
+    dvdd  = supply - VDD_REF;
     dtemp = celsius - TEMP_REF;
-    return UNIT_NA * (1.0 + UNIT_PER_V * (supply - VDD_REF) + UNIT_PER_C * dtemp + UNIT_PER_C2 * dtemp * dtemp);
+    if (proportional)
+      return PTAT_UNIT_NA * (1.0 + PTAT_UNIT_PER_V * dvdd + PTAT_UNIT_PER_C * dtemp + PTAT_UNIT_PER_C2 * dtemp * dtemp);
+    return UNIT_NA * (1.0 + UNIT_PER_V * dvdd + UNIT_PER_C * dtemp + UNIT_PER_C2 * dtemp * dtemp);
   endfunction
 
   real units, master_na;
 
   assign units     = BASE + $itor(code) + 0.5 * (1.0 - $itor(th));
-  assign master_na = unit_current_na(vdd, temp) * units;
+  assign master_na = unit_current_na(vdd, temp, ptat === 1'b1) * units;
 
   // DYNAMIC PART
   // Both terms are split as H(s) = h_inf + (h_0 - h_inf) / (1 + s/p), so the
@@ -112,11 +124,12 @@ module snorra_model #(
   // The outputs are zero while pd is high and for WAKE_US after it falls.
   // The inertial delay drops a low pulse on pd shorter than WAKE_US, so a
   // second pd restarts the wake-up. Power-on is not modelled: the outputs
-  // start at once when pd starts low. While pd is unknown they are zero.
+  // start at once when pd starts low. While pd or ptat is unknown they are
+  // zero.
   logic asleep, awake;
 
   assign #(0.0, WAKE_US * 1000.0) asleep = (pd === 1'b1);
-  assign awake = (pd === 1'b0) && (asleep !== 1'b1);
+  assign awake = (pd === 1'b0) && (asleep !== 1'b1) && (ptat === 1'b0 || ptat === 1'b1);
 
   // OUTPUTS
   assign iout1 = awake ? master_na * (1.0 + ERROR_1) + admittance_na(drain1, drain_lag[1]) + feedthrough_na(vdd, vdd_lag) : 0.0;

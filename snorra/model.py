@@ -9,6 +9,7 @@ import numpy as np
 
 from . import fits
 from .measure import CODES, TARGET_NA, MeasureError, best_code, code_staircase, command_bench, finite_number, read_measures
+from .trim import ptat_level
 
 ROOT = Path.cwd()
 MODEL = Path("rtl/snorra_model.sv")
@@ -104,12 +105,12 @@ def mirrors_deck(header, netlist):
     return "\n".join(lines)
 
 
-def reference_deck(header, netlist, master_v):
+def reference_deck(header, netlist, master_v, ptat=0):
     low, high, step = GRID_VDD
     cold, hot, temp_step = GRID_TEMP
     lines = header_lines(header, netlist, "* snorra model: reference and DAC over supply and temperature")
     lines += [
-        "xcore vdd 0 vbp vbn vbs 0 0 bias_core",
+        f"xcore vdd 0 vbp vbn vbs 0 {'vdd' if ptat else '0'} bias_core",
         "xstart vdd 0 vbp vbn 0 startup",
         "xdac vdd 0 vbs t0 t1 t2 t3 t4 th imaster trim_dac",
         "vsupply vdd 0 {vdd}",
@@ -128,7 +129,7 @@ def reference_deck(header, netlist, master_v):
 
 
 # WHOLE MACRO
-def macro_lines(header, netlist, supply="{vdd}"):
+def macro_lines(header, netlist, supply="{vdd}", ptat=0):
     lines = header_lines(header, netlist, "* snorra model: whole macro")
     lines += [
         f'.include "{ROOT / "spice/snorra.spice"}"',
@@ -139,14 +140,14 @@ def macro_lines(header, netlist, supply="{vdd}"):
         "ren cmp_en 0 1k",
         "rrst cmp_rst 0 1k",
         "rpd pd 0 1k",
-        "rptat ptat 0 1k",
+        f"rptat ptat {'vdd' if ptat else '0'} 1k",
     ]
     return lines
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(header, netlist, vdd, ptat=0):
     """Every code in turn, th low, as a transient, because each DC point of the whole macro costs seconds."""
-    lines = macro_lines(header, netlist)
+    lines = macro_lines(header, netlist, ptat=ptat)
     lines.append("* CODE SWEEP")
     for bit in range(5):
         levels = code_staircase(bit, vdd, SWEEP_START, CODE_STEP)
@@ -160,9 +161,9 @@ def sweep_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def feedthrough_deck(header, netlist, code, vdd):
+def feedthrough_deck(header, netlist, code, vdd, ptat=0):
     start, stop = FEEDTHROUGH_BAND
-    lines = macro_lines(header, netlist, supply="dc {vdd} ac 1")
+    lines = macro_lines(header, netlist, supply="dc {vdd} ac 1", ptat=ptat)
     lines += [
         *code_drivers(code),
         ".control",
@@ -183,13 +184,14 @@ def feedthrough_deck(header, netlist, code, vdd):
 
 
 # MODEL IN ICARUS
-def model_parameters(unit, errors, admittances, feed, vdd, temp):
-    """A `define file for the testbench, from the fits."""
-    values = {
-        "UNIT_NA": unit["unit_na"],
-        "UNIT_PER_V": unit["per_v"],
-        "UNIT_PER_C": unit["per_c"],
-        "UNIT_PER_C2": unit["per_c2"],
+def model_parameters(unit, errors, admittances, feed, vdd, temp, ptat=0):
+    """A `define file for the testbench, from the fits in the mode under test."""
+    fitted = {"UNIT_NA": unit["unit_na"], "UNIT_PER_V": unit["per_v"], "UNIT_PER_C": unit["per_c"], "UNIT_PER_C2": unit["per_c2"]}
+    # The other mode's unit is zero, so a model that reads the wrong mode's parameters fails the comparison.
+    unfitted = dict.fromkeys(fitted, 0.0)
+    flat, proportional = (unfitted, fitted) if ptat else (fitted, unfitted)
+    values = flat | {f"PTAT_{name}": value for name, value in proportional.items()}
+    values |= {
         "F_NA_PER_V": feed["f"] * 1e9,
         "ZF_HZ": feed["zero_hz"],
         "PF_HZ": feed["pole_hz"],
@@ -199,7 +201,7 @@ def model_parameters(unit, errors, admittances, feed, vdd, temp):
     # One admittance stands for all four outputs in the model: output 1's, the tester's pad.
     values |= {"G_NS": admittances[0]["g"] * 1e9, "Z_HZ": admittances[0]["zero_hz"], "P_HZ": admittances[0]["pole_hz"]}
     lines = [f"`define MODEL_{name} {value:.9g}" for name, value in values.items()]
-    lines += [f"`define CORNER_VDD {vdd:.6g}", f"`define CORNER_TEMP {temp:.6g}"]
+    lines += [f"`define CORNER_VDD {vdd:.6g}", f"`define CORNER_TEMP {temp:.6g}", f"`define CORNER_PTAT 1'b{int(ptat)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -221,7 +223,7 @@ def run_model(folder, parameters):
 
 
 # BENCH
-def run(folder, header, netlist, vdd, temp):
+def run(folder, header, netlist, vdd, temp, ptat=0):
     figures = {}
 
     # MIRRORS ALONE
@@ -231,7 +233,7 @@ def run(folder, header, netlist, vdd, temp):
     admittances = [fits.fit_admittance(*read_response(folder / f"admittance{out}.txt")) for out in range(1, 5)]
 
     # REFERENCE AND DAC
-    simulate(folder, "reference", reference_deck(header, netlist, measured["master_v"]))
+    simulate(folder, "reference", reference_deck(header, netlist, measured["master_v"], ptat))
     table = read_table(folder / "reference.txt", 2)
     supplies = np.round(np.arange(GRID_VDD[0], GRID_VDD[1] + 1e-9, GRID_VDD[2]), 6)
     temps = np.arange(GRID_TEMP[0], GRID_TEMP[1] + 1e-9, GRID_TEMP[2])
@@ -244,7 +246,7 @@ def run(folder, header, netlist, vdd, temp):
     unit = fits.fit_unit(grid_vdd, grid_temp, table[:, 1] * 1e9 / (36.5 + FIT_CODE + 0.5))
 
     # WHOLE MACRO OVER CODE
-    log = simulate(folder, "sweep", sweep_deck(header, netlist, vdd))
+    log = simulate(folder, "sweep", sweep_deck(header, netlist, vdd, ptat))
     names = [f"sweep_{code}_{out}" for code in range(CODES) for out in range(1, 5)]
     sweep = read_measures(log, names)
     # i() of a source is negative for the current that it delivers, and each output sinks from its source.
@@ -252,12 +254,12 @@ def run(folder, header, netlist, vdd, temp):
     code = best_code(transistors[:, 0], TARGET_NA)
 
     # SUPPLY FEEDTHROUGH AT THE TRIMMED CODE
-    log = simulate(folder, "feedthrough", feedthrough_deck(header, netlist, code, vdd))
+    log = simulate(folder, "feedthrough", feedthrough_deck(header, netlist, code, vdd, ptat))
     slope = read_measures(log, ["line_slope"])["line_slope"]
     feed = fits.fit_feedthrough(*read_response(folder / "feedthrough.txt"))
 
     # MODEL AGAINST TRANSISTORS
-    model = run_model(folder, model_parameters(unit, errors, admittances, feed, vdd, temp))
+    model = run_model(folder, model_parameters(unit, errors, admittances, feed, vdd, temp, ptat))
     figures["err_pct"] = fits.worst_relative_pct(model, transistors)
     figures["err_trim_pct"] = fits.worst_relative_pct(model[code], transistors[code])
     figures["code"] = code
@@ -284,10 +286,11 @@ def measure(environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
     temp = float(environment["SIGNOFF_TEMP"])
+    ptat = ptat_level(environment)
     for tool in ("ngspice", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on PATH")
-    return run(folder, header, netlist, vdd, temp)
+    return run(folder, header, netlist, vdd, temp, ptat)
 
 
 def main():

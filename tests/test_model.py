@@ -9,7 +9,6 @@ from snorra.fits import worst_relative_pct
 from snorra.measure import MeasureError
 
 
-
 # WRDATA FILES
 def test_response_read_as_complex(tmp_path):
     (tmp_path / "y.txt").write_text(" 1.0 2.0e-10 3.0e-13\n 10.0 2.1e-10 3.0e-12\n")
@@ -43,6 +42,40 @@ def test_log_without_its_measures_fails():
         model.read_measures("master_v = 0.65\nout1_na = 1e-7\n", ["master_v", "out2_na"])
 
 
+# PTAT LEVEL
+def environment(tmp_path, **more):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"} | more
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "high", "nan", ""])
+def test_ptat_other_than_0_or_1_fails(tmp_path, text):
+    with pytest.raises(MeasureError, match="(?i)ptat"):
+        model.measure(environment(tmp_path, SIGNOFF_PTAT=text))
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("given, level", [({}, 0), ({"SIGNOFF_PTAT": "0"}, 0), ({"SIGNOFF_PTAT": "1"}, 1)])
+def test_ptat_defaults_to_flat(given, level):
+    assert model.ptat_level(given) == level
+
+
+# DECKS
+def test_reference_ties_the_core_ptat_port_to_the_mode():
+    flat = model.reference_deck("header.spice", "cells.spice", 0.65)
+    proportional = model.reference_deck("header.spice", "cells.spice", 0.65, ptat=1)
+    assert "xcore vdd 0 vbp vbn vbs 0 0 bias_core" in flat.splitlines()
+    assert "xcore vdd 0 vbp vbn vbs 0 vdd bias_core" in proportional.splitlines()
+
+
+@pytest.mark.parametrize("ptat, strap", [(0, "rptat ptat 0 1k"), (1, "rptat ptat vdd 1k")])
+def test_macro_decks_strap_ptat_to_a_rail(ptat, strap):
+    for deck in (model.sweep_deck("h", "n", 1.8, ptat), model.feedthrough_deck("h", "n", 15, 1.8, ptat)):
+        lines = deck.splitlines()
+        assert strap in lines
+        assert sum(line.startswith("rptat ") for line in lines) == 1
+
+
 # MODEL IN ICARUS
 def fitted(unit_na=2.0, errors=(0.01, -0.02, 0.0, 0.005)):
     unit = {"unit_na": unit_na, "per_v": 0.01, "per_c": 1e-3, "per_c2": 0.0}
@@ -51,19 +84,76 @@ def fitted(unit_na=2.0, errors=(0.01, -0.02, 0.0, 0.005)):
     return unit, list(errors), [admittance] * 4, feed
 
 
-def test_model_follows_its_equation(tmp_path):
+@pytest.mark.parametrize("ptat", [0, 1])
+def test_model_follows_its_equation_in_either_mode(tmp_path, ptat):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     unit, errors, admittances, feed = fitted()
     vdd, temp = 2.0, 70.0
 
-    currents = model.run_model(tmp_path, model.model_parameters(unit, errors, admittances, feed, vdd, temp))
+    currents = model.run_model(tmp_path, model.model_parameters(unit, errors, admittances, feed, vdd, temp, ptat))
 
     unit_na = 2.0 * (1 + 0.01 * (vdd - 1.8) + 1e-3 * (temp - 27))
     for code in (0, 15, 16, 31):
         for out in range(4):
             expected = unit_na * (36.5 + code + 0.5) * (1 + errors[out])
             assert currents[code, out] == pytest.approx(expected, rel=1e-7)
+
+
+@pytest.mark.parametrize("ptat", [0, 1])
+def test_model_in_the_wrong_mode_shows_as_model_error(tmp_path, ptat):
+    unit, errors, admittances, feed = fitted()
+    parameters = model.model_parameters(unit, errors, admittances, feed, 1.8, 27.0, ptat)
+    swapped = parameters.replace(f"`define CORNER_PTAT 1'b{ptat}", f"`define CORNER_PTAT 1'b{1 - ptat}")
+    assert swapped != parameters
+
+    right = model.run_model(tmp_path, parameters)
+    wrong = model.run_model(tmp_path, swapped)
+    assert worst_relative_pct(wrong, right) == pytest.approx(100)
+
+
+MODE_TB = """
+`timescale 1ns / 1ps
+module mode_tb;
+  logic ptat = 1'b0;
+  real  flat_na, open_na, iout;
+  snorra_model #(.UNIT_NA(2.0), .UNIT_PER_C(1.0e-4), .PTAT_UNIT_NA(2.1), .PTAT_UNIT_PER_C(3.3e-3)) model (
+    .code(5'd15), .th(1'b0), .pd(1'b0), .ptat, .vdd(1.8), .temp(70.0),
+    .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9), .iout1(iout), .iout2(), .iout3(), .iout4());
+  snorra_model #(.UNIT_NA(2.0), .UNIT_PER_C(1.0e-4), .PTAT_UNIT_NA(2.1), .PTAT_UNIT_PER_C(3.3e-3)) unconnected (
+    .code(5'd15), .th(1'b0), .pd(1'b0), .vdd(1.8), .temp(70.0),
+    .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9), .iout1(open_na), .iout2(), .iout3(), .iout4());
+  initial begin
+    #100 $display("flat_na = %.9g", iout);
+    $display("open_na = %.9g", open_na);
+    ptat = 1'b1;
+    #100 $display("ptat_na = %.9g", iout);
+    ptat = 1'bx;
+    #100 $display("unknown_na = %.9g", iout);
+    ptat = 1'bz;
+    #100 $display("floating_na = %.9g", iout);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_ptat_pin_selects_the_unit_current(tmp_path):
+    (tmp_path / "mode_tb.sv").write_text(MODE_TB)
+    image = tmp_path / "mode_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(tmp_path / "mode_tb.sv"), str(model.MODEL)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert "warning" not in (build.stdout + build.stderr).lower()
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    values = model.read_measures(run.stdout, ["flat_na", "open_na", "ptat_na", "unknown_na", "floating_na"])
+
+    assert values["flat_na"] == pytest.approx(2.0 * (1 + 1e-4 * 43) * 52, rel=1e-7)
+    assert values["ptat_na"] == pytest.approx(2.1 * (1 + 3.3e-3 * 43) * 52, rel=1e-7)
+    # An unconnected pin is tied low, as on the macro, and an unknown one gives no current.
+    assert values["open_na"] == values["flat_na"]
+    assert values["unknown_na"] == 0
+    assert values["floating_na"] == 0
 
 
 def test_wrong_bit_weight_shows_as_model_error():

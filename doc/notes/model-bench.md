@@ -78,3 +78,48 @@ fault), the macro's nearest code at tt moved to 23 and err_pct read 17.5 %
 The model's pd input is tied low in the model bench, so the figures above do
 not depend on it. Its zero output under pd and its wake-up after WAKE_US are
 checked by `tests/test_model.py` on `tests/cases/model_step_tb.sv`.
+
+## PTAT mode
+
+The model has a ptat input and a second I_unit of the same form for PTAT
+mode (PTAT_UNIT_NA, PTAT_UNIT_PER_V, PTAT_UNIT_PER_C, PTAT_UNIT_PER_C2). Left
+unconnected, ptat is low, as the pin is tied on the macro. While it is
+unknown the outputs are zero. A change of mode takes effect at once in the
+model.
+
+The bench takes the mode from `--at ptat=...` (flat when it is not given,
+and any value other than 0 or 1 stops the bench with an error). In PTAT mode
+the reference deck ties bias_core's ptat port to vdd, and the sweep and
+feedthrough decks strap the macro's ptat pin to vdd through 1 kOhm. The fit
+of I_unit and the comparison are then those of flat mode. The mode that is
+not under test gets a zero I_unit in the testbench, so a model that reads the
+wrong mode's parameters gives no current and fails the row. The flat-mode
+decks and fit did not change, and flat mode's err_pct at tt read 0.0222 %
+before and after.
+
+| figure | flat, tt | PTAT, tt | PTAT, ss_cold | PTAT, ff_hot |
+|---|---|---|---|---|
+| err_pct, every code and output | 0.0222 % | 0.0249 % | 0.0333 % | 0.0506 % |
+| err_trim_pct, trimmed code | 0.0082 % | 0.0132 % | 0.0272 % | 0.0311 % |
+| trimmed code (at the corner's temperature) | 15 | 13 | 22 | 2 |
+| I_unit at the corner | 1.911 nA | 2.007 nA | 1.681 nA | 2.541 nA |
+| I_unit per volt of supply | 0.79 % | 1.29 % | 1.32 % | 1.25 % |
+| I_unit per degree at 27 C | -28 ppm | 2629 ppm | 2639 ppm | 2617 ppm |
+| worst fit error of I_unit | 0.018 % | 0.031 % | 0.031 % | 0.030 % |
+| f over the DC supply slope | 0.989 | 0.973 | 0.966 | 0.975 |
+| worst fit error of F, 1 Hz to 100 kHz | 55 % | 110 % | 106 % | 128 % |
+
+All four are within the model row's 1 %. PTAT mode's I_unit rises about
+2630 ppm/K at 27 C against 3330 ppm/K for a current proportional to
+absolute temperature, because R_P's high_po tempco is left in I_P.
+
+One zero and one pole do not follow the feedthrough of the schematic macro
+in either mode (55 % flat, 106 to 128 % PTAT), while the extracted macro in
+flat mode gave 10 to 24 % (results run). Its static part still agrees with
+the line slope within 3.5 %, so model_feedthrough holds, but the model's F(s)
+means little in PTAT mode until the extracted macro is fitted.
+
+Runs: `signoff sim signoff/snorra.toml model --corner C --samples 0
+--schematic`, with `--at ptat=1` for PTAT mode, on 2026-12-26 from 09:36 to
+09:39 UTC. Every block was a schematic, because the drawn reference does not
+yet hold the PTAT devices.
