@@ -4,8 +4,11 @@ The locked corners move process, passives, supply and temperature together.
 The crossings move the poly resistors and capacitors against the transistors,
 and they set the edges of the untrimmed spread that the trim range must
 cover. `make crossings` runs each block's shortest bench and the trim bench
-once at each crossing, with no mismatch, and writes signoff's own row lines
-to `build/crossings/report.md`.
+once at each crossing, with no mismatch, then the trim in PTAT mode at the
+two range edges (below), and writes signoff's own row lines and the PTAT
+table to `build/crossings/report.md`. `python3 -m snorra.crossings flat` or
+`ptat` runs one part alone, and `--schematic` simulates every block's
+schematic.
 
 | crossing | process | res and cap | supply | temperature |
 |---|---|---|---|---|
@@ -62,3 +65,34 @@ DAC was the extracted layout in `dac_step` and the schematic in the
 whole-circuit benches, because its layout key was not yet in
 `signoff/snorra.toml`. Capacitance-only extraction leaves the DC currents of
 the schematic, so the codes and currents above do not depend on it.
+
+## PTAT mode at the range edges
+
+With ptat high the output rises with temperature, and the tester trims at
+27 C, so the spread that the trim range must cover is the one at 27 C. The
+PTAT part of `snorra.crossings` runs the trim bench with ptat high at 27 C at
+ss_res_low and ff_res_high, each at its own supply (1.6 and 2.0 V), and
+reads I_S alone from the mismatch bench in the same conditions without
+samples. The search's code-0 check runs code 0 with th asserted, which is
+36.5 of the 52 units of I_S, so it sets fail once I_S passes 142.5 nA.
+
+| crossing | searched code | best code of the sweep | fail | output 1 | worst output error | I_S | room under the code-0 limit |
+|---|---|---|---|---|---|---|---|
+| ss_res_low | 4 | 4 | 0 | 100.23 nA | 0.23 % | 127.0 nA | 15.4 nA (I_S may rise 12.1 %) |
+| ff_res_high | 22 | 22 | 0 | 100.36 nA | 0.36 % | 88.3 nA | 54.2 nA (I_S may rise 61.3 %) |
+
+- At ss with res low the search lands on code 4, four codes from the bottom,
+  against the 3.8 that the plan expected from an I_S of 127.4 nA. Output 1
+  reads 90.46 nA at code 0 in the sweep (th low), so the code-0 check sees
+  89.2 nA, 10.8 % under its trip point.
+- I_S may rise 12.1 % there before the check fails. A part 3 sigma high
+  therefore still trims while the sigma of PTAT I_S stays under 4.0 %.
+  ptat_match holds it within 3.5 %, which leaves 10.5 %.
+- At ff with res high the search lands on code 22, nine codes from the top.
+- Both searches found the sweep's best code, and every output is within
+  0.36 % of 100 nA. Mismatch is not included, as in the flat part.
+
+Run: `python3 -m snorra.crossings ptat --schematic` on 2026-12-26, 09:40 to
+09:41 UTC. Every block was a schematic, because the drawn reference does not
+yet hold the PTAT devices, so an extracted run fails its match. The flat part
+was not run again.
