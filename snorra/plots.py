@@ -10,10 +10,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 from .measure import MeasureError  # noqa: E402
-from .plots_data import OUTPUTS, TABLES, read_table  # noqa: E402
+from .plots_data import OUTPUTS, TABLES, gm_ratio, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+MODE_COLOURS = {"flat": "tab:blue", "PTAT": "tab:orange"}
+SLOPE_FACTOR = 1.3   # n of the weak-inversion load, taken constant
 STYLES = ["-", "--", "-.", ":"]
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -40,6 +42,13 @@ class Run:
             raise MeasureError(f"{source} is unreadable: {error}") from None
         if self.source.get("corner") != corner:
             raise MeasureError(f"{source} belongs to corner {self.source.get('corner')}, not {corner}")
+
+    @property
+    def ptat_code(self):
+        try:
+            return int(self.source["ptat_code"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{self.folder / 'source.json'} gives no PTAT code: the run predates PTAT mode") from None
 
     def seconds(self, deck):
         try:
@@ -69,7 +78,9 @@ def provenance(runs):
         blocks += f", {', '.join(schematic)} schematic"
     seeds = sorted({str(run.source.get("seed") or "") for run in runs.values()})
     mismatch = "no mismatch" if seeds == [""] else f"mismatch seed {', '.join(seeds)}"
-    return f"signoff sim plots at {', '.join(runs)}, {mismatch}; {blocks}. Made by snorra/plots.py"
+    finished = sorted({run.source["finished"] for run in runs.values() if run.source.get("finished")})
+    when = f" (ended {', '.join(finished)})" if finished else ""
+    return f"signoff sim plots at {', '.join(runs)}{when}, {mismatch}; {blocks}. Made by snorra/plots.py"
 
 
 # FIGURE FRAME
@@ -190,6 +201,34 @@ def plot_noise(runs, path):
     return finish(figure, path, provenance({"tt": run}) + note)
 
 
+def plot_modes(runs, path):
+    run = runs["tt"]
+    modes = {"flat": (run.table("temperature"), run.code), "PTAT": (run.table("temperature_ptat"), run.ptat_code)}
+    figure, (current, gm) = plt.subplots(1, 2, figsize=SIZE_INCHES, dpi=DPI)
+    for axes, title in [(current, "Trimmed output current"), (gm, "gm of a weak-inversion load")]:
+        axes.set_title(title, fontsize=10)
+        axes.grid(True, linewidth=0.4, alpha=0.6)
+        axes.tick_params(labelsize=8)
+        axes.axvline(27, color="0.2", linewidth=0.6)
+        axes.set_xlabel("temperature (C)", fontsize=9)
+        axes.set_xlim(0, 70)
+
+    for mode, (table, code) in modes.items():
+        for name, style in zip(OUTPUTS, STYLES):
+            colour = MODE_COLOURS[mode]
+            current.plot(table["scale"], table[name] * 1e9, color=colour, linestyle=style, linewidth=1.0)
+            gm.plot(table["scale"], gm_ratio(table, name), color=colour, linestyle=style, linewidth=1.0)
+    current.set_ylabel("output current (nA)", fontsize=9)
+    gm.set_ylabel("gm over gm at 27 C", fontsize=9)
+
+    handles = [Line2D([], [], color=MODE_COLOURS[mode], label=f"{mode}, code {code}") for mode, (_, code) in modes.items()]
+    handles += [Line2D([], [], color="0.3", linestyle=style, label=f"output {index}") for index, style in enumerate(STYLES, start=1)]
+    current.legend(handles=handles, fontsize=7, loc="upper left")
+    note = (f". Each mode trimmed at 27 C at tt. gm = I / (n U_T) with n = {SLOPE_FACTOR} taken constant,"
+            " so n cancels in the ratio.")
+    return finish(figure, path, provenance({"tt": run}) + note)
+
+
 # PLOT TABLE
 # File name, the corners whose runs it reads, the deck of those runs that
 # made its curves, and its function. The admittance and feedthrough fits are
@@ -201,15 +240,21 @@ PLOTS = [
     ("plot_drain.png", CORNERS, "trimmed", plot_drain),
     ("plot_startup.png", ["tt"], "startup", plot_startup),
     ("plot_noise.png", ["tt"], "trimmed", plot_noise),
+    ("plot_modes.png", ["tt"], "modes", plot_modes),
 ]
 
 
 def main(arguments):
+    """Every plot, or those named after the two folders, from the corners that they read."""
     base = Path(arguments[0]) if arguments else Path("build/plots")
     doc = Path(arguments[1]) if len(arguments) > 1 else Path("doc")
+    chosen = [plot for plot in PLOTS if len(arguments) < 3 or plot[0] in arguments[2:]]
+    if unknown := sorted(set(arguments[2:]) - {name for name, _, _, _ in PLOTS}):
+        print(f"plots failed: no plot named {', '.join(unknown)}", file=sys.stderr)
+        return 1
     try:
-        runs = load_runs(base)
-        for name, corners, deck, function in PLOTS:
+        runs = load_runs(base, [corner for corner in CORNERS if any(corner in plot[1] for plot in chosen)])
+        for name, corners, deck, function in chosen:
             size = function({corner: runs[corner] for corner in corners}, doc / name)
             decks = ", ".join(f"{runs[corner].folder / deck}.sp ({runs[corner].seconds(deck):.0f} s)" for corner in corners)
             print(f"{doc / name}: {size} bytes, from {decks}")

@@ -18,6 +18,7 @@ CODE_SETTLE = 60e-6
 NOISE_CORNERS = ["tt"]
 STARTUP_CORNERS = ["tt"]
 OUTPUTS = ["out1", "out2", "out3", "out4"]
+KELVIN = 273.15
 
 # CURVES
 # Each entry is a data file that ngspice writes with wrdata, and the columns
@@ -30,6 +31,10 @@ TABLES = {
     "drain": OUTPUTS,
     "noise": ["onoise_spectrum"],
     "startup": ["supply"] + OUTPUTS,
+    "codes_ptat_tran": OUTPUTS,
+    "codes_ptat": OUTPUTS,
+    "temperature_ptat": OUTPUTS,
+    "temperature_ptat_flat_code": OUTPUTS,
 }
 
 _VIEW = re.compile(r"^\*\s+([A-Za-z_]\w*)(, extracted by Magic)?\s*$")
@@ -123,6 +128,29 @@ def worst_span_pct(table, reference):
     return max(spans)
 
 
+def value_at(table, point, name="out1"):
+    """One output's current at a point of a sweep, interpolated."""
+    scale = table["scale"]
+    if not scale[0] <= point <= scale[-1]:
+        raise MeasureError(f"{point} lies outside the sweep")
+    value = float(np.interp(point, scale, table[name]))
+    if value <= 0:
+        raise MeasureError(f"{name} sinks no current at {point}")
+    return value
+
+
+def gm_ratio(table, name):
+    """gm = I / (n U_T) of a weak-inversion load fed by one output, over its value at 27 C, with n constant."""
+    kelvin = table["scale"] + KELVIN
+    return (table[name] / kelvin) / (value_at(table, 27, name) / (27 + KELVIN))
+
+
+def worst_gm_pct(table):
+    """Largest move of gm from its 27 C value over the sweep, in %, worst output, with its sign."""
+    moves = np.concatenate([100 * (gm_ratio(table, name) - 1) for name in OUTPUTS])
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def density_at(table, frequency, column="onoise_spectrum"):
     """Noise density at one frequency, interpolated on log axes."""
     scale, density = table["scale"], table[column]
@@ -134,7 +162,7 @@ def density_at(table, frequency, column="onoise_spectrum"):
 
 
 # DECKS
-def common_lines(title, header, netlist):
+def common_lines(title, header, netlist, ptat=0):
     return [
         f"* snorra {title}",
         f'.include "{header}"',
@@ -148,7 +176,7 @@ def common_lines(title, header, netlist):
         "ren cmp_en 0 1k",
         "rrst cmp_rst 0 1k",
         "rpd pd 0 1k",
-        "rptat ptat 0 1k",
+        f"rptat ptat {'vdd' if ptat else '0'} 1k",
     ]
 
 
@@ -189,10 +217,11 @@ def code_source(bit, vdd):
     return " ".join(f"{time:.7g} {level:.4g}" for time, level in points)
 
 
-def codes_deck(header, netlist, vdd):
+def codes_deck(header, netlist, vdd, ptat=0):
     # The code steps in a transient, as fuse drivers would step it, because a
     # DC sweep fell back to gmin stepping at every code.
-    lines = common_lines("output current against trim code", header, netlist)
+    mode = " in PTAT mode" if ptat else ""
+    lines = common_lines(f"output current against trim code{mode}", header, netlist, ptat)
     lines += ["", "* SUPPLY", f"vsupply vdd 0 {vdd}"]
     lines += drain_lines(DRAIN)
     lines += ["", "* CODE SWEEP THROUGH 1 KOHM DRIVERS"]
@@ -207,7 +236,7 @@ def codes_deck(header, netlist, vdd):
         f"tran 1u {CODES * CODE_STEP:.7g}",
         *output_lets(),
         "linearize out1 out2 out3 out4",
-        wrdata("codes_tran", OUTPUTS),
+        wrdata("codes_ptat_tran" if ptat else "codes_tran", OUTPUTS),
         ".endc",
         ".end",
         "",
@@ -250,6 +279,22 @@ def trimmed_deck(header, netlist, vdd, code, noise):
         "",
     ]
     return "\n".join(lines + control)
+
+
+def modes_deck(header, netlist, vdd, sweeps):
+    """ptat high, and a temperature sweep at each code of sweeps (table name: code) in turn."""
+    lines = common_lines("outputs in PTAT mode against temperature", header, netlist, ptat=1)
+    lines += ["", "* SUPPLY", f"vsupply vdd 0 {vdd}"]
+    lines += drain_lines(DRAIN)
+    lines += ["", "* CODE PINS", "* Each through 1 kOhm from a source that the control block sets before each sweep."]
+    for bit in range(5):
+        lines += [f"vcode{bit} level{bit} 0 0", f"rt{bit} level{bit} t{bit} 1k"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, code in sweeps.items():
+        lines += [f"alter @vcode{bit}[dc] = {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
+        lines += ["dc temp 0 70 5", *output_lets(), wrdata(name, OUTPUTS)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def startup_deck(header, netlist, vdd, code):
@@ -333,8 +378,29 @@ def run(folder, header, netlist, corner, vdd, seed=""):
         seconds["startup"] = simulate(folder, "startup", startup_deck(header, netlist, vdd, code))
         read_table(folder / "startup.dat", TABLES["startup"])
 
+    # PTAT MODE
+    # Trimmed in PTAT mode at the corner's temperature, then swept over
+    # temperature at that code and at the flat code.
+    seconds["codes_ptat"] = simulate(folder, "codes_ptat", codes_deck(header, netlist, vdd, ptat=1))
+    codes_ptat = code_means(read_table(folder / "codes_ptat_tran.dat", TABLES["codes_ptat_tran"]))
+    write_table(folder / "codes_ptat.dat", "code", codes_ptat, OUTPUTS)
+    ptat_code = trimmed_code(codes_ptat)
+    sweeps = {"temperature_ptat": ptat_code, "temperature_ptat_flat_code": code}
+    seconds["modes"] = simulate(folder, "modes", modes_deck(header, netlist, vdd, sweeps))
+    ptat_temperature = read_table(folder / "temperature_ptat.dat", TABLES["temperature_ptat"])
+    flat_code_ptat = read_table(folder / "temperature_ptat_flat_code.dat", TABLES["temperature_ptat_flat_code"])
+
+    figures["ptat_code"] = ptat_code
+    figures["ptat_out1_na"] = codes_ptat["out1"][ptat_code] * 1e9
+    figures["flat_code_in_ptat_pct"] = 100 * (value_at(flat_code_ptat, 27) / value_at(temperature, 27) - 1)
+    figures["ptat_rise_pct"] = 100 * (value_at(ptat_temperature, 70) / value_at(ptat_temperature, 27) - 1)
+    figures["flat_gm_pct"] = worst_gm_pct(temperature)
+    figures["ptat_gm_pct"] = worst_gm_pct(ptat_temperature)
+
     figures |= {f"{name}_seconds": value for name, value in seconds.items()}
-    source = {"corner": corner, "vdd": vdd, "seed": seed, "code": code, "views": views, "seconds": seconds}
+    finished = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    source = {"corner": corner, "vdd": vdd, "seed": seed, "code": code, "ptat_code": ptat_code, "views": views,
+              "seconds": seconds, "finished": finished}
     (folder / "source.json").write_text(json.dumps(source, indent=1) + "\n")
     return figures
 

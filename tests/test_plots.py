@@ -15,9 +15,13 @@ from snorra.plots_data import (
     codes_deck,
     density_at,
     fixed_code_lines,
+    gm_ratio,
+    modes_deck,
     netlist_views,
     read_table,
     trimmed_code,
+    value_at,
+    worst_gm_pct,
     worst_span_pct,
 )
 from snorra.plots_data import write_table as bench_write_table
@@ -157,6 +161,37 @@ def test_span_of_a_dead_output_fails():
         worst_span_pct(table, 27)
 
 
+# WEAK-INVERSION GM
+def temperature_table(currents_na):
+    scale = np.arange(0, 71.0, 5)
+    return {"scale": scale} | {name: np.asarray(currents_na(scale), dtype=float) * 1e-9 for name in OUTPUTS}
+
+
+def test_current_proportional_to_absolute_temperature_holds_gm():
+    table = temperature_table(lambda celsius: 100 * (celsius + 273.15) / 300.15)
+    assert gm_ratio(table, "out1") == pytest.approx(np.ones(15), rel=1e-12)
+    assert worst_gm_pct(table) == pytest.approx(0, abs=1e-9)
+
+
+def test_flat_current_lets_gm_fall_with_temperature():
+    table = temperature_table(lambda celsius: np.full(celsius.shape, 100.0))
+    assert worst_gm_pct(table) == pytest.approx(100 * (300.15 / 343.15 - 1))
+    assert gm_ratio(table, "out2")[0] == pytest.approx(300.15 / 273.15)
+
+
+def test_worst_gm_move_keeps_its_output_and_sign():
+    table = temperature_table(lambda celsius: 100 * (celsius + 273.15) / 300.15)
+    table["out3"] = table["out3"] * np.where(table["scale"] == 70, 1.05, 1.0)
+    assert worst_gm_pct(table) == pytest.approx(5)
+
+
+def test_value_between_points_is_interpolated():
+    table = temperature_table(lambda celsius: 90 + celsius)
+    assert value_at(table, 27) == pytest.approx(117e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        value_at(table, 80)
+
+
 # NOISE DENSITY
 def test_density_follows_a_power_law_between_points():
     frequency = np.logspace(0, 6, 7)
@@ -203,6 +238,26 @@ def test_code_sweep_deck_drives_every_pin_and_runs_every_code():
     assert f"tran 1u {CODES * CODE_STEP:.7g}" in deck
 
 
+@pytest.mark.parametrize("ptat, strap, table", [(0, "rptat ptat 0 1k", "codes_tran.dat"), (1, "rptat ptat vdd 1k", "codes_ptat_tran.dat")])
+def test_code_sweep_deck_straps_ptat_for_its_mode(ptat, strap, table):
+    lines = codes_deck("header.spice", "cells.spice", 1.8, ptat).splitlines()
+    assert strap in lines
+    assert any(line.startswith(f"wrdata {table} ") for line in lines)
+
+
+def test_modes_deck_sets_each_code_before_its_sweep():
+    lines = modes_deck("header.spice", "cells.spice", 1.8, {"temperature_ptat": 0b01101, "temperature_ptat_flat_code": 15}).splitlines()
+    assert "rptat ptat vdd 1k" in lines
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("dc temp 0 70")]
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
+    assert len(sweeps) == len(writes) == 2
+    assert lines[writes[0]].startswith("wrdata temperature_ptat.dat") and lines[writes[1]].startswith("wrdata temperature_ptat_flat_code.dat")
+    first = [line for line in lines[:sweeps[0]] if line.startswith("alter ")]
+    second = [line for line in lines[sweeps[0]:sweeps[1]] if line.startswith("alter ")]
+    assert first == [f"alter @vcode{bit}[dc] = {1.8 * ((0b01101 >> bit) & 1):g}" for bit in range(5)]
+    assert second == [f"alter @vcode{bit}[dc] = 1.8" for bit in range(4)] + ["alter @vcode4[dc] = 0"]
+
+
 # CODE MEANS
 def staircase(levels_na, glitch_na=0.0, step=CODE_STEP):
     """Outputs that hold levels_na[c] through code c, with a glitch in the first 10 us after each step."""
@@ -239,12 +294,15 @@ def fake_run(base, corner, code=15, views=None):
     folder = base / corner / "spec" / "plots" / corner
     folder.mkdir(parents=True)
     views = views or {"bias_core": "schematic", "trim_dac": "extracted", "out_mirrors": "extracted"}
-    source = {"corner": corner, "vdd": 1.8, "code": code, "views": views, "seconds": {"codes": 1.0, "trimmed": 2.0, "startup": 3.0}}
+    seconds = {"codes": 1.0, "trimmed": 2.0, "startup": 3.0, "codes_ptat": 1.0, "modes": 2.0}
+    source = {"corner": corner, "vdd": 1.8, "code": code, "ptat_code": code - 2, "views": views, "seconds": seconds}
     (folder / "source.json").write_text(json.dumps(source))
     codes = ideal_codes(100 / 52)
     write_table(folder / "codes.dat", "v-sweep", codes["scale"], {name: codes[name] for name in OUTPUTS})
     for name, scale in [("temperature", np.arange(0, 71.0)), ("supply", np.linspace(1.6, 2.0, 17)), ("drain", np.linspace(0, 1.8, 73))]:
         write_table(folder / f"{name}.dat", "sweep", scale, {output: 100e-9 + 1e-11 * scale for output in OUTPUTS})
+    scale = np.arange(0, 71.0, 5)
+    write_table(folder / "temperature_ptat.dat", "temp-sweep", scale, {output: 100e-9 * (scale + 273.15) / 300.15 for output in OUTPUTS})
     if corner == "tt":
         frequency = np.logspace(0, 6, 121)
         write_table(folder / "noise.dat", "frequency", frequency, {"onoise_spectrum": 1e-12 / np.sqrt(frequency) + 1e-13})
@@ -263,6 +321,31 @@ def test_every_plot_is_written_small(tmp_path):
     for name, _, _, _ in plots.PLOTS:
         size = (doc / name).stat().st_size
         assert 0 < size < plots.MAX_BYTES
+
+
+def test_named_plot_needs_only_its_corners(tmp_path):
+    base, doc = tmp_path / "plots", tmp_path / "doc"
+    doc.mkdir()
+    fake_run(base, "tt")
+    assert plots.main([str(base), str(doc), "plot_modes.png"]) == 0
+    assert [path.name for path in doc.iterdir()] == ["plot_modes.png"]
+    assert plots.main([str(base), str(doc), "plot_nothing.png"]) == 1
+
+
+def test_modes_plot_needs_a_ptat_run(tmp_path):
+    folder = fake_run(tmp_path, "tt")
+    source = json.loads((folder / "source.json").read_text())
+    del source["ptat_code"]
+    (folder / "source.json").write_text(json.dumps(source))
+    with pytest.raises(MeasureError, match="PTAT"):
+        plots.plot_modes({"tt": plots.Run(tmp_path, "tt")}, tmp_path / "plot_modes.png")
+
+
+def test_footer_names_the_end_of_the_run(tmp_path):
+    folder = fake_run(tmp_path, "tt")
+    source = json.loads((folder / "source.json").read_text())
+    (folder / "source.json").write_text(json.dumps(source | {"finished": "2026-12-26 10:00 UTC"}))
+    assert "ended 2026-12-26 10:00 UTC" in plots.provenance({"tt": plots.Run(tmp_path, "tt")})
 
 
 def test_missing_corner_fails(tmp_path):
