@@ -5,7 +5,9 @@ for the amplifiers and current-mode filter stages of a low-power analog front
 end, runs from 1.6 to 2.0 V over 0 to 70 C, and draws under a microamp of
 supply. It carries its own production trim: a comparator on output 1 and a
 successive-approximation search in SystemVerilog find the 5-bit code against a
-tester current, and the code is then blown into fuses.
+tester current, and the code is then blown into fuses. A ptat pin turns the
+outputs into currents proportional to absolute temperature, trimmed to
+100 nA at 27 C, for loads biased in weak inversion.
 
 ```
  vdd ──┬─────────────┬──────────────────┬──────────────┐
@@ -16,6 +18,7 @@ tester current, and the code is then blown into fuses.
                                  cmp_en, cmp_rst ► trim_cmp ──► cmp_out
  vss ─────────────────────────────────────────────────────────────┘
  pd ► every block (gates to their off rails, start-up latch armed)
+ ptat ► bias_core (CTAT share steered to vdd, a second PTAT half copy onto vbs)
  trim_search (SystemVerilog, 10 kHz trim clock): cmp_out, pd ► t0..t4, th, cmp_en, cmp_rst, done, fail
 ```
 
@@ -35,6 +38,13 @@ pF of DAC gate on vbs down during start-up and fades out before vbs settles.
 The pd pin powers the macro down: every gate goes to its off rail, the
 outputs sink nothing, the supply current falls under a nanoamp, and the
 start-up latch is armed, so pd falling starts the core as power-on does.
+
+The ptat pin selects the output mode. Low gives the flat current that every
+row of the specification judges. High switches a second half copy of the
+beta multiplier's current onto vbs and steers the CTAT share to vdd, so the
+outputs become proportional to absolute temperature and the gm of a
+weak-inversion load, I / (n U_T), holds still. Our own PTAT rows judge that
+mode, and the datasheet's modes table says which rows judge which mode.
 
 Every block is drawn by a short Magic Tcl script from the kit's device
 generators, and every bench of the macro simulates the blocks' extracted
@@ -176,6 +186,20 @@ the sweep. The trim bench runs the search as a transient with the RTL
 co-simulated in Icarus, then sweeps all 32 fuse codes in the same ngspice
 run, so both see one mismatch draw.
 
+The worst trimmed error is set by output 1's rounding and by the other
+outputs' mismatch against output 1, which trim cannot see. In the trim
+bench's figures for each sample of trim_accuracy (ten samples at 27 C at
+each corner), output 1 lands within half an LSB of 100 nA in 29 of the 30
+runs. Each other output then sits off output 1 by its own mirror mismatch,
+which is the same at every corner because a sample keeps its draws. The
+worst run, tt sample 6 at 2.09 %, is output 4, which sits 1.10, 1.11 and
+1.10 % over output 1 at tt, ss_cold and ff_hot, on top of output 1 at 100.98
+nA. Output 1 is just over half an LSB there (1.03 half LSBs), the only such
+run, because the search took code 17 where the sweep's nearest was code 16
+(99.08 nA), a near tie of 0.06 nA. These figures come from the `.ci/run` of
+a fresh clone of main at ae0bc62 (2026-12-26, 08:35 to 08:57 UTC), which
+simulated the same circuit as the run above and repeated its 2.092 %.
+
 Outside CI, `make ramps` started the macro from supply ramps of 1 us to
 10 ms at every corner, and `make crossings` ran each block's shortest bench
 and the trim bench at the crossing corners. Every row was met in both (see
@@ -201,7 +225,7 @@ Neither is committed. Longer runs are make targets outside CI:
 |---|---|
 | `make pngs` | renders each block's picture and the macro's (`doc/*.png`) from the GDS with KLayout |
 | `make ramps` | start-up from supply ramps of 1 us to 10 ms at every corner |
-| `make crossings` | each block's shortest bench and the trim bench at the crossing corners |
+| `make crossings` | each block's shortest bench and the trim bench at the crossing corners, then the trim in PTAT mode at 27 C at the two range edges |
 | `make dips` | recovery from one supply dip of 0 to 1.5 V held 10 us to 10 ms at five corners, and the dip map `doc/plot_dips.png` |
 | `make plots` | the datasheet's curves (`doc/plot_*.png`) from the plots and model benches at each corner |
 | `make trim-pd` | the trim at typical with pd high from trial 2 to trial 4; the search must end with fail high, and signoff reports the wrong code as missed |
@@ -246,3 +270,7 @@ The tester then drops start and keeps the clock running for at least one more
 rising edge, which clears done and fail and returns the code pins to the fuses.
 It programs the fuses with the code and measures each output with its pad held
 at 0.9 V. A fuse code is therefore never read through a held search result.
+
+ptat is held at the level that the product ties it to, from power-up through
+the search and the measurement, because the code is good for that mode only
+(the datasheet gives the error of a code used in the other mode).

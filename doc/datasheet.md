@@ -7,7 +7,9 @@ summed in a ratio that cancels the drift. A 5-bit binary mirror DAC scales the
 sum into a master branch, and four self-cascode mirrors copy it to the outputs.
 A comparator on output 1 and a successive-approximation search in
 SystemVerilog find the trim code against a tester current, and the code is
-then blown into fuses.
+then blown into fuses. With the ptat pin high the outputs are instead
+proportional to absolute temperature, trimmed to 100 nA at 27 C, so the gm
+of a load biased in weak inversion holds still over temperature.
 
 Every block is drawn in Magic from the kit's device generators, and every
 whole-macro figure in the results table simulates the blocks' extracted
@@ -27,6 +29,7 @@ extracted as one.
 | cmp_rst | input, CMOS | comparator auto-zero phase |
 | cmp_out | output, CMOS | high when output 1 sinks less than the tester forces |
 | pd | input, CMOS | high powers the macro down; no internal pull, so tie it to vss when unused |
+| ptat | input, CMOS | high selects PTAT mode, low flat mode; static in use and through trim; no internal pull, so tie it to vss when unused |
 
 With vdd at 0, iout1 is not isolated. The comparator's reset pfet has its p+
 drain on iout1 and its n-well on vdd, so a pad held at 0.9 V forward-biases
@@ -51,12 +54,35 @@ macro.
 
 ## Modes
 
-| mode | start | cmp_en | code on t0 to t4 | supply current |
+The ptat and pd pins set what the outputs carry.
+
+| mode | ptat | pd | outputs | rows that judge it |
 |---|---|---|---|---|
-| normal | low | low | fuses | 461 nA at tt (idd row of the results run below) |
+| flat | low | low | 100 nA after trim, flat over 0 to 70 C | every row of the specification, and our own rows other than the PTAT ones |
+| PTAT | high | low | 100 nA at 27 C after trim, proportional to absolute temperature (about 11 % higher at 70 C) | our own PTAT rows: ptat_tracking, ptat_trim, ptat_match, ptat_line, ptat_idd, ptat_startup, ptat_wake, model_ptat and the mode switch rows |
+| power-down | either | high | off | pd_idd, pd_iout, wake_time, wake_peak and wake_repeat in flat mode, ptat_wake in PTAT mode |
+
+In PTAT mode a second half copy of the beta multiplier's current joins the
+summing node and the CTAT share is sent to vdd, so the summed current I_S is
+the PTAT current alone. A weak-inversion load has gm = I / (n U_T), so a flat
+current lets its gm and bandwidth fall by about 20 % from 0 to 70 C, and a
+PTAT current holds them within a few percent (plot under Curves). PTAT mode
+is our own addition to the specification. By design it misses the
+specification's drift row, because its output rises by 11 % from 27 to
+70 C, and the 500 nA stretch row of supply current, which reads 519.7 nA at
+tt in PTAT mode against 460.8 nA in flat mode (`signoff sim
+signoff/snorra.toml idd --corner tt --samples 0 --schematic --at ptat=0,1`,
+2026-12-26, 09:52 UTC). ptat is meant to be strapped. A change on a running
+macro settles with vbs, which the mode switch rows time.
+
+The trim logic adds these states in either mode:
+
+| state | start | cmp_en | code on t0 to t4 | supply current |
+|---|---|---|---|---|
+| normal | low | low | fuses | 461 nA at tt in flat mode (idd row of the results run below) |
 | trim | high | high during the steps | search step, then result | normal plus the comparator |
 | held result | high after done | low | search result | as normal |
-| power-down | pd high | ignored | any | 0.42 to 0.87 nA over the corners (pd_idd row of the results run below) |
+| power-down | pd high | ignored | any | 0.42 to 0.87 nA over the corners in flat mode (pd_idd row of the results run below) |
 
 Under pd every gate of the macro sits at its off rail, the outputs sink under
 0.011 nA each, and the start-up latch is armed. When pd falls the core starts
@@ -84,6 +110,13 @@ rising edge, which clears done and fail and returns the code pins to the
 fuses. It programs the fuses with the code and measures each output with its
 pad held at 0.9 V.
 
+The tester holds ptat at the level that the product ties it to, from
+power-up through the search and the output measurement, and the fuses hold
+the code for that mode only. At 27 C the PTAT current is larger than the
+flat one, so a part trimmed in flat mode reads 5.0 % high at tt when ptat is
+raised, 3.3 % at ss_cold and 6.7 % at ff_hot (each at its corner's supply,
+from the plots bench runs named under Curves).
+
 The high check compares I(31) itself with the tester current, so a part that
 needs between I(31) and I(31.5) fails although 31 is its nearest code.
 
@@ -100,15 +133,23 @@ F(s) = f (1 - s/z_f) / (1 + s/p_f)
 ```
 
 with ideal binary weights, so a DAC that is wired wrongly disagrees with it.
+Each mode has its own I_unit of this form (u0, a_v, a_1 and a_2 for flat
+mode, and PTAT_UNIT_NA, PTAT_UNIT_PER_V, PTAT_UNIT_PER_C and PTAT_UNIT_PER_C2
+for PTAT mode), and the ptat input picks one. An unconnected ptat is low. A
+change of mode takes effect at once in the model, and while ptat is unknown
+every output is zero.
+
 While pd is high every output is zero, and the outputs return at once
 WAKE_US after pd falls. WAKE_US is 135.6 us, the pd bench's wake_time at tt
 (`signoff sim` of 2026-12-26, 01:27 UTC, and the same in the results run
 below). It is not fitted at each corner, so the model's
 wake-up is that of tt.
 The static supply feedthrough is carried by a_v, so only F(s) - f is added.
-The model bench fits every parameter at the corner from block runs:
+The model bench runs in the mode that `--at ptat=0` or `ptat=1` asks for
+(flat when it is not given) and fits every parameter at the corner from
+block runs in that mode:
 
-- I_unit from the reference and DAC at code 15 over 1.6, 1.8 and 2.0 V and 0, 35 and 70 C, with the master held at the mirrors' diode voltage;
+- I_unit from the reference and DAC at code 15 over 1.6, 1.8 and 2.0 V and 0, 35 and 70 C, with the master held at the mirrors' diode voltage and the reference's ptat port at the mode's rail;
 - e_k and Y from the drawn mirrors alone, with 100 nA into the master and an `.ac` run on each drain from 1 Hz to 1 MHz;
 - F from an `.ac` run of the whole macro on vdd from 1 Hz to 100 kHz, with the comparator off, the trimmed code and the drains at 0.9 V.
 
@@ -208,6 +249,29 @@ Fitted model parameters, from the model bench of the same run:
 
 <!-- end of results -->
 
+The worst trimmed error is set by output 1's rounding to the nearest code
+and by the other outputs' mismatch against output 1, which the trim does not
+see. The trim bench's figures for each sample of trim_accuracy (ten samples
+at 27 C at each corner) show output 1 within half an LSB of 100 nA in 29 of
+the 30 runs. Each other output sits off output 1 by its own mirror mismatch, by the
+same amount at every corner, because a sample keeps its draws.
+
+| sample 6 of trim_accuracy | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| searched code (best code of the sweep) | 17 (16) | 21 (21) | 11 (11) |
+| output 1 | 100.98 nA | 99.50 nA | 100.94 nA |
+| output 1 in half LSBs of its code | 1.03 | 0.57 | 0.89 |
+| output 4 against output 1 | +1.10 % | +1.11 % | +1.10 % |
+| worst output error | 2.09 % | 0.61 % | 2.05 % |
+
+In the worst run, tt sample 6, output 4 carries its 1.10 % on top of output
+1's 0.98 %. Output 1 is just over half an LSB there, the only such run,
+because the search took code 17 where the sweep's nearest code was 16 (99.08
+nA), a near tie of 0.06 nA. The figures for each sample are those of the
+`.ci/run` of a fresh clone of main at ae0bc62 (2026-12-26, 08:35 to 08:57
+UTC), which simulated the same circuit as the results run and repeated its
+2.092 %.
+
 ## Curves
 
 The curves come from `make plots`, which runs the rowless `plots` bench through
@@ -239,6 +303,20 @@ From 0.4 to 1.5 V of drain the outputs move by 0.40 to 0.43 %.
 
 At tt the outputs stay within 5 % of final from 92 us after the ramp ends,
 and peak at 1.28 times final.
+
+![both modes and a weak-inversion load's gm against temperature at tt](plot_modes.png)
+
+Both modes at tt, each trimmed at 27 C (flat code 15, PTAT code 13), from
+`signoff sim signoff/snorra.toml plots --corner tt --samples 0 --schematic`
+of 2026-12-26, 09:41 to 09:47 UTC, with every block as a schematic because
+the drawn reference does not yet hold the PTAT devices. The PTAT outputs
+read 7.2 % under their 27 C value at 0 C and 11.0 % over it at 70 C. The gm
+of a weak-inversion load fed by a flat output falls by 20.6 % from 0 to
+70 C, and fed by a PTAT output it stays within +2.0 and -2.9 % of its 27 C
+value. What is left is the high_po tempco of R_P, which I_P carries. n is
+taken constant, so it cancels in the ratio. The same bench at ss_cold (09:46 to 09:52 UTC) and
+ff_hot (09:41 to 09:45 UTC) read the PTAT rise to 70 C as 11.1 and 10.9 %,
+and gave the flat code's reading in PTAT mode quoted under Trim procedure.
 
 ![output admittance fit](plot_admittance.png)
 
