@@ -68,8 +68,9 @@ module snorra_model #(
   // STATIC PART
   // I_k = I_unit(vdd, T) (36.5 + code + 0.5 (1 - th)) (1 + e_k), with ideal
   // binary weights. Each mode has its own I_unit of the same form.
-  // A change of mode takes effect at once here, where the macro's vbs
-  // settles over tens of microseconds, because ptat is static in use.
+  // A change of mode takes effect at once here, while the macro's vbs takes
+  // tens of microseconds to follow. ptat is static in use, so the model
+  // leaves that out.
   function automatic real unit_current_na(input real supply, input real celsius, input logic proportional);
     real dvdd, dtemp;
     dvdd  = supply - VDD_REF;
