@@ -27,7 +27,7 @@ module logic_reset_tb;
 
   // STEP_NS raised to 1 us, as in logic_tb: supply and drains are constant.
   snorra_model #(.STEP_NS(1000.0)) model (
-    .code, .th, .pd, .vdd(1.8), .temp(27.0),
+    .code, .th, .pd, .ptat(1'b0), .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1, .iout2(), .iout3(), .iout4()
   );

@@ -60,7 +60,7 @@ module logic_tb;
   // held constant here, so the dynamic terms stay at zero and a finer step
   // only costs run time.
   snorra_model #(.STEP_NS(1000.0)) model (
-    .code, .th, .pd, .vdd(1.8), .temp(27.0),
+    .code, .th, .pd, .ptat(1'b0), .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1, .iout2(), .iout3(), .iout4()
   );
@@ -76,7 +76,7 @@ module logic_tb;
   real        reference_na;
 
   snorra_model #(.STEP_NS(1000.0)) reference (
-    .code(reference_code), .th(reference_th), .pd(1'b0), .vdd(1.8), .temp(27.0),
+    .code(reference_code), .th(reference_th), .pd(1'b0), .ptat(1'b0), .vdd(1.8), .temp(27.0),
     .drain1(0.9), .drain2(0.9), .drain3(0.9), .drain4(0.9),
     .iout1(reference_na), .iout2(), .iout3(), .iout4()
   );

@@ -49,7 +49,7 @@ module snorra_model #(
   input  logic [4:0] code,
   input  logic       th,
   input  logic       pd,
-  input  logic       ptat = 1'b0,  // high: PTAT mode
+  input  logic       ptat,    // high: PTAT mode, no pull as on the macro
   input  real        vdd,
   input  real        temp,    // junction temperature, C
   input  real        drain1,  // output drain voltages, V

@@ -144,14 +144,16 @@ def test_ptat_pin_selects_the_unit_current(tmp_path):
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(tmp_path / "mode_tb.sv"), str(model.MODEL)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    assert "warning" not in (build.stdout + build.stderr).lower()
+    # The unconnected instance must draw Icarus's dangling-port warning and nothing else.
+    warnings = [line for line in (build.stdout + build.stderr).splitlines() if "warning" in line.lower()]
+    assert len(warnings) == 1 and "dangling input port" in warnings[0] and "(ptat)" in warnings[0], warnings
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     values = model.read_measures(run.stdout, ["flat_na", "open_na", "ptat_na", "unknown_na", "floating_na"])
 
     assert values["flat_na"] == pytest.approx(2.0 * (1 + 1e-4 * 43) * 52, rel=1e-7)
     assert values["ptat_na"] == pytest.approx(2.1 * (1 + 3.3e-3 * 43) * 52, rel=1e-7)
-    # An unconnected pin is tied low, as on the macro, and an unknown one gives no current.
-    assert values["open_na"] == values["flat_na"]
+    # The pin has no pull, so an unconnected, unknown or floating one gives no current.
+    assert values["open_na"] == 0
     assert values["unknown_na"] == 0
     assert values["floating_na"] == 0
 

@@ -21,6 +21,7 @@ module model_step_tb;
     .code   (5'd15),
     .th     (1'b0),
     .pd     (pd),
+    .ptat   (1'b0),
     .vdd    (vdd),
     .temp   (27.0),
     .drain1 (drain),

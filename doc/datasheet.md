@@ -135,9 +135,9 @@ F(s) = f (1 - s/z_f) / (1 + s/p_f)
 with ideal binary weights, so a DAC that is wired wrongly disagrees with it.
 Each mode has its own I_unit of this form (u0, a_v, a_1 and a_2 for flat
 mode, and PTAT_UNIT_NA, PTAT_UNIT_PER_V, PTAT_UNIT_PER_C and PTAT_UNIT_PER_C2
-for PTAT mode), and the ptat input picks one. An unconnected ptat is low. A
-change of mode takes effect at once in the model, and while ptat is unknown
-every output is zero.
+for PTAT mode), and the ptat input picks one. A change of mode takes effect
+at once in the model. The input has no pull, so while ptat is unconnected,
+unknown or floating every output is zero.
 
 While pd is high every output is zero, and the outputs return at once
 WAKE_US after pd falls. WAKE_US is 135.6 us, the pd bench's wake_time at tt

@@ -82,9 +82,10 @@ checked by `tests/test_model.py` on `tests/cases/model_step_tb.sv`.
 ## PTAT mode
 
 The model has a ptat input and a second I_unit of the same form for PTAT
-mode (PTAT_UNIT_NA, PTAT_UNIT_PER_V, PTAT_UNIT_PER_C, PTAT_UNIT_PER_C2). Left
-unconnected, ptat is low, as the pin is tied on the macro. While it is
-unknown the outputs are zero. A change of mode takes effect at once in the
+mode (PTAT_UNIT_NA, PTAT_UNIT_PER_V, PTAT_UNIT_PER_C, PTAT_UNIT_PER_C2). The
+input has no default, as the macro's pin has no pull, so an instance must tie
+it. Left unconnected, unknown or floating, it gives zero outputs, and Icarus
+warns of the dangling port. A change of mode takes effect at once in the
 model.
 
 The bench takes the mode from `--at ptat=...` (flat when it is not given,
