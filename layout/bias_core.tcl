@@ -1,8 +1,8 @@
 # PLACEMENT
 # Unit array of the beta multiplier: 2 a unit of MN2, 1 of MN1, 5 of MN5,
-# D a dummy with every terminal on vss
+# 6 of MN6, D a dummy with every terminal on vss
 set units {
-D 2 2 2 2 2 2 2 2 1 5 1 2 2 2 2 2 2 2 2 D
+D 2 2 2 2 2 2 2 2 1 5 6 1 2 2 2 2 2 2 2 2 D
 }
 
 # PMOS mirror: A a half of MP1, B a half of MP2, D a dummy on vdd
@@ -28,7 +28,7 @@ set link_level 11.7           ;# met2 links of R_P
 set cap_x 355.0
 set vss_rail 25.93            ;# substrate tap between the resistors and the transistors
 set vdd_rail 30.505           ;# n-well tap between the two PMOS rows
-set well_x1 107.5
+set well_x1 112.5
 
 # Unit array. Each unit is a bottom (4/4) under a top (four fingers of 4/0.5)
 # in one column, their gates joined by a poly bridge.
@@ -36,7 +36,7 @@ set unit_x0 3.5
 set unit_pitch 5.0
 set bottom_y 28.45
 set top_y 33.45
-set unit_tracks {s2 27.0 n1 30.65 n5 30.9 n2 31.15 d5 32.5 vbp 34.65 g2 35.9 vbn 36.4}
+set unit_tracks {s2 27.0 n1 30.65 n5 30.9 n6 30.9 n2 31.15 d5 32.5 d6 32.5 vbp 34.65 g2 35.9 vbn 36.4}
 
 # Device rows: the diffusion edge that is fixed and the side of the gate contacts
 set rows {
@@ -51,10 +51,12 @@ set row_b_gate 33.32
 
 # Metal 4 track of each net that crosses the block. The slew-assist nodes at,
 # au and ak are charged by fractions of a nanoamp at start-up and wake-up, so
-# they stay clear of pd and pd_b, and ak has a free track on either side.
+# they stay clear of pd, pd_b and ptat_on_b, and ak has a free track on
+# either side. The mode nets that pass ak run under the transistor band or
+# along its top edge.
 set levels {
-    d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 d5 30.7 au 31.4 vbn 32.1
-    ak 33.5 pd_b 35.6 pd 36.3
+    g6 25.1 m4 25.8 d3 26.5 x 27.2 g4 27.9 vbs 28.6 at 29.3 d6 30.0 d5 30.7
+    au 31.4 vbn 32.1 ak 33.5 ptat 34.9 pd_b 35.6 pd 36.3 ptat_on_b 37.0
 }
 
 # HELPERS
@@ -194,6 +196,16 @@ proc to_rail {name index} {
     }
 }
 
+# A gate contact drawn out 1 um to the right and stacked there, clear of the
+# stacks on the device's own stripes
+proc gate_tab {name net} {
+    set x [expr {[dev $name bar_x2] + 1.0}]
+    set y [dev $name bar_y]
+    rect metal1 [dev $name bar_x2] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+    stack $net $x $y
+    return $x
+}
+
 proc link {first second y} {
     hwire metal1 $y [expr {[stripe $first end] - 0.115}] [expr {[stripe $second 0] + 0.115}]
 }
@@ -306,6 +318,7 @@ set unit_nets {
     1 {gate vbn drain vbn inner n1 source vss}
     2 {gate g2 drain vbp inner n2 source s2}
     5 {gate vbn drain d5 inner n5 source vss}
+    6 {gate vbn drain d6 inner n6 source vss}
 }
 set unit_ends [dict create]
 proc track {net} {dict get $::unit_tracks $net}
@@ -334,7 +347,7 @@ foreach kind $unit_kinds column [lsearch -all $unit_kinds *] {
     hwire metal1 $inner [expr {$x - 1.695}] [expr {$x + 2.26}] 0.32
     foreach dx {-1.58 0 1.58} {vwire metal1 [expr {$x + $dx}] $inner [expr {$top_y - 2.0}] 0.23}
     vwire metal1 [expr {$x + 2.145}] [expr {$bottom_y + 2.0}] $inner 0.23
-    if {$kind ne "5"} {unit_via [dict get $nets inner] $x}
+    if {$kind ni {5 6}} {unit_via [dict get $nets inner] $x}
 
     set source [expr {$x - 2.145}]
     if {[dict get $nets source] eq "vss"} {
@@ -354,15 +367,20 @@ foreach kind $unit_kinds column [lsearch -all $unit_kinds *] {
     unit_via $gate $x
 }
 
-# The d5 strap meets the centre stripe of MN5's top, which is n5, so it leaves
-# on met3 without a via1 there.
-set unit_centre [expr {$unit_x0 + [lsearch $unit_kinds 5] * $unit_pitch}]
-stack d5 $unit_centre [track d5] metal2
-label_at n5 metal1 [expr {$unit_centre + 1.0}] [track n5]
+# The d5 and d6 straps meet the centre stripe of their unit's top, which is
+# its inner node, so they leave on met3 without a via1 there.
+set unit_centre [dict create]
+foreach kind {5 6} {
+    set x [expr {$unit_x0 + [lsearch $unit_kinds $kind] * $unit_pitch}]
+    dict set unit_centre $kind $x
+    stack d$kind $x [track d$kind] metal2
+    label_at n$kind metal1 [expr {$x + 1.0}] [track n$kind]
+}
 
 # PMOS MIRROR AND CTAT CHAIN
 # Row b holds the mirror, the second half of the chain and the I_T mirror, row a
-# the first half, the I_U copy and the pd pfets, with the vdd tap between them.
+# the first half, the I_U copy, the pd pfets and the mode pfets, with the vdd
+# tap between them.
 set pair_kinds [table_row pairs]
 set x [expr {$well_x1 + 0.5}]
 set halves {A {mp1a mp1b} B {mp2a mp2b}}
@@ -395,6 +413,10 @@ foreach {name w l at} {
     xmpi 0.42 0.5 0.92
     xmpd_vbp 0.42 0.5 1.92
     xmpd_vbs 0.42 0.5 1.42
+    xmpa2 0.42 0.5 0
+    xmpa1 0.42 0.5 0
+    xms4d 0.42 0.5 1.92
+    xmp6s 0.42 0.5 1.42
 } {
     set x [expr {[device $name pfet $w $l 1 [expr {$x + $at}] a] + 0.5}]
 }
@@ -451,7 +473,7 @@ dict lappend unit_ends vbp $vbp_x
 foreach name [concat $pair_names $chain_b] {
     if {![string match pair_dummy* $name]} {via 1 [gate_x $name] $row_b_gate}
 }
-hwire metal2 $row_b_gate [expr {$vbp_x - 0.14}] 240.15
+hwire metal2 $row_b_gate [expr {$vbp_x - 0.14}] 245.15
 
 # slew assist and pd pfets
 to_rail xmpkb 0
@@ -480,8 +502,28 @@ stack pd_b [expr {([dev xmpd_vbp bar_x2] + [dev xmpd_vbs bar_x1]) / 2.0}] [dev x
 riser [stripe xmpd_vbp 1] [middle xmpd_vbp] $row_b_gate
 stack vbs [stripe xmpd_vbs 1] [middle xmpd_vbs]
 
+# NAND pull-ups, drains joined, ptat gate out to the port riser
+gate_link xmpd_vbs xmpa2
+to_rail xmpa2 0
+to_rail xmpa1 1
+link xmpa2 xmpa1 [middle xmpa1]
+stack ptat_on_b [stripe xmpa2 1] [middle xmpa2]
+set ptat_x [expr {[dev xmpa1 bar_x2] + 1.0}]
+rect metal1 [dev xmpa1 bar_x2] [expr {[dev xmpa1 bar_y] - 0.115}] $ptat_x [expr {[dev xmpa1 bar_y] + 0.115}]
+via 3 $ptat_x [dict get $levels ptat]
+dict lappend track_ends ptat $ptat_x
+
+# mode switches xms4d and xmp6s on one gate
+to_rail xms4d 0
+stack m4 [stripe xms4d 1] [middle xms4d]
+gate_link xms4d xmp6s
+stack ptat_on_b [expr {([dev xms4d bar_x2] + [dev xmp6s bar_x1]) / 2.0}] [dev xms4d bar_y]
+stack d3 [stripe xmp6s 0] [middle xmp6s]
+stack g6 [stripe xmp6s 1] [middle xmp6s]
+
 # NMOS ROWS
-# Row l: the I_T copy and the CTAT and PTAT-share devices, sources down to the
+# Row l: the I_T copy, the CTAT and PTAT-share devices with MN4's vbs switch,
+# and past xrl4 the g6 clamp and the NAND's pull-downs, sources down to the
 # tap. Row u: the pd switches, MNB, the I_U mirror and the ak diode, sources
 # up to the ring. The slew-assist nodes enter both rows from the left, which
 # keeps their tracks beside the pd tracks short.
@@ -491,9 +533,16 @@ foreach {name w l nf gap} {
     xmti2 0.5 10 1 1.34
     xmn3 4 4 1 0.92
     xmn4 2 2 1 0.62
-    xmn5c 1 4 1 0
+    xms4v 1 0.5 1 1.27
+    xmn5c 1 4 1 0.92
+    xmn6c 1 4 1 0
 } {
     set x [expr {[device $name nfet $w $l $nf $x l] + $gap}]
+}
+set xrl4_x [expr {[stripe xmn6c 1] + 2.5}]
+set x [expr {$xrl4_x + 1.5}]
+foreach {name gap} {xmn6s 2.42 xmna2 2.42 xmna1 0} {
+    set x [expr {[device $name nfet 0.42 0.5 1 $x l] + $gap}]
 }
 set x $nmos_x0
 foreach {name w l nf gap} {
@@ -526,10 +575,27 @@ stack d3 [stripe xmn3 1] 27.2
 stack x [gate_x xmn3] [dev xmn3 bar_y]
 stack x [stripe xmn4 0] 27.2
 stack g4 [gate_x xmn4] [dev xmn4 bar_y]
-link xmn4 xmn5c 26.95
-stack vbs [stripe xmn4 1] 28.1
+stack m4 [stripe xmn4 1] 28.1
+link xmn4 xms4v [middle xms4v]
+link xms4v xmn5c [middle xms4v]
+gate_tab xms4v ptat_on_b
+stack vbs [stripe xmn5c 0] [middle xmn5c]
 stack d3 [gate_x xmn5c] [dev xmn5c bar_y]
 stack d5 [stripe xmn5c 1] [middle xmn5c]
+stack vbs [stripe xmn6c 0] [middle xmn6c]
+stack g6 [gate_x xmn6c] [dev xmn6c bar_y]
+stack d6 [stripe xmn6c 1] [middle xmn6c]
+
+# g6 clamp and NAND pull-downs
+to_rail xmn6s 0
+stack g6 [stripe xmn6s 1] [middle xmn6s]
+gate_tab xmn6s ptat_on_b
+to_rail xmna2 0
+link xmna2 xmna1 [middle xmna1]
+label_at na metal1 [expr {([stripe xmna2 1] + [stripe xmna1 0]) / 2.0}] [middle xmna1]
+gate_tab xmna2 pd_b
+stack ptat_on_b [stripe xmna1 1] [middle xmna1]
+gate_tab xmna1 ptat
 
 # pd switches, gates joined under the row
 set switches {xmni xmpd_vbn xmpd_d3 xmpd_ak}
@@ -576,14 +642,14 @@ rect metal1 [expr {[stripe xmnk 0] - 0.115}] [expr {$bar - 0.185}] [expr {$x + 0
 
 # SMALL POLY RESISTORS
 # xrl2 (vbn to g2) between the unit array and the n-well, xrl4 (d3 to g4)
-# right of MN5c. The loop bench injects across both.
+# right of MN6c. The loop bench injects across both.
 set x [expr {$well_x1 - 0.6}]
 place bias_core_inject $x 31.8
 stack vbn $x 29.0
 riser $x 33.2 [track g2]
 dict lappend unit_ends g2 $x
 
-set x [expr {[stripe xmn5c 1] + 2.5}]
+set x $xrl4_x
 place bias_core_inject $x 29.9
 stack d3 $x 27.2
 stack g4 $x 32.5
@@ -597,14 +663,16 @@ dict for {net xs} $unit_ends {
 foreach net {s2 n1 n2 g2} {
     label_at $net metal2 [expr {[lindex [lsort -real [dict get $unit_ends $net]] 0] + 0.5}] [track $net]
 }
-label_at d5 metal2 [expr {$unit_centre + 0.5}] [track d5]
+foreach kind {5 6} {
+    label_at d$kind metal2 [expr {[dict get $unit_centre $kind] + 0.5}] [track d$kind]
+}
 
 # METAL 4 TRACKS
 dict for {net xs} $track_ends {
     set xs [lsort -real $xs]
     hwire metal4 [dict get $levels $net] [expr {[lindex $xs 0] - 0.165}] [expr {[lindex $xs end] + 0.165}]
 }
-foreach net {d3 x g4 at au ak pd_b} {
+foreach net {d3 x g4 at au ak pd_b d6 g6 m4 ptat_on_b} {
     label_at $net metal4 [expr {[lindex [lsort -real [dict get $track_ends $net]] 0] + 0.5}] [dict get $levels $net]
 }
 
@@ -644,11 +712,12 @@ proc port_riser {name index x y {from metal2}} {
 }
 via 1 90.0 [expr {$block_height - $ring_width / 2.0}]
 port_riser vss 2 90.0 [expr {$block_height - $ring_width / 2.0}]
-port_riser vdd 1 130.0 $vdd_rail metal1
-port_riser vbp 3 240.0 $row_b_gate
-port_riser vbn 4 140.0 [track vbn]
-port_riser vbs 5 275.0 [dict get $levels vbs] metal4
-port_riser pd 6 244.0 [dict get $levels pd] metal4
+port_riser vdd 1 135.0 $vdd_rail metal1
+port_riser vbp 3 245.0 $row_b_gate
+port_riser vbn 4 145.0 [track vbn]
+port_riser vbs 5 280.0 [dict get $levels vbs] metal4
+port_riser pd 6 249.0 [dict get $levels pd] metal4
+port_riser ptat 7 $ptat_x [dev xmpa1 bar_y] metal1
 
 gds write bias_core
 quit -noprompt

@@ -2,19 +2,19 @@ from pathlib import Path
 
 import pytest
 
-from snorra.placement import DUMMY, centroid_offsets, ratio_error, read_table
+from snorra.placement import DUMMY, centroid_offsets, positions, ratio_error, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ROOT / "layout" / "bias_core.tcl"
 CLUSTERED = ROOT / "tests" / "cases" / "bias_core_clustered.tcl"
 
 SIZES = {
-    "units": {"1": 2, "2": 16, "5": 1},
+    "units": {"1": 2, "2": 16, "5": 1, "6": 1},
     "pairs": {"A": 2, "B": 2},
     "resistors": {"p": 31, "c": 420},
 }
 MATCHED = {"units": ("1", "2"), "pairs": ("A", "B"), "resistors": ("p", "c")}
-NAMES = {"1": "MN1", "2": "MN2", "5": "MN5", "A": "MP1", "B": "MP2", "p": "R_P", "c": "R_C"}
+NAMES = {"1": "MN1", "2": "MN2", "5": "MN5", "6": "MN6", "A": "MP1", "B": "MP2", "p": "R_P", "c": "R_C"}
 SEGMENT_UM = 0.83
 SLOPE = 0.01 / 1000 * SEGMENT_UM  # 1 % per mm along the resistor row, per segment
 
@@ -22,6 +22,8 @@ SLOPE = 0.01 / 1000 * SEGMENT_UM  # 1 % per mm along the resistor row, per segme
 def offsets(path, table):
     found = centroid_offsets(read_table(path, table))
     for group in SIZES[table]:
+        if group not in found:
+            continue
         x, y = found[group]
         print(f"{path.name} {table} {NAMES[group]}: offset {x:+.3f}, {y:+.3f} pitches")
     first, second = MATCHED[table]
@@ -53,14 +55,30 @@ def test_drawn_group_counts(table):
 def test_drawn_groups_are_centred(table):
     found, apart = offsets(DRAWN, table)
     for group in SIZES[table]:
+        if group in ("5", "6"):
+            continue
         assert found[group] == pytest.approx((0.0, 0.0), abs=1e-9), NAMES[group]
     assert apart == pytest.approx(0.0, abs=1e-9)
+
+
+# In PTAT mode I_S is MN5 and MN6 together, so the pair is what must sit on
+# MN1's centroid. MN5 alone, the flat mode's share, sits half a pitch off.
+def test_ptat_share_on_mn1():
+    cells = positions(read_table(DRAWN, "units"))
+    share = cells["5"] + cells["6"]
+    share_x = sum(x for x, _ in share) / len(share)
+    mn1_x = sum(x for x, _ in cells["1"]) / len(cells["1"])
+    mn5_x = cells["5"][0][0]
+    print(f"MN5 + MN6 against MN1: {share_x - mn1_x:+.3f} pitches")
+    print(f"MN5 alone against MN1: {mn5_x - mn1_x:+.3f} pitches")
+    assert share_x - mn1_x == pytest.approx(0.0, abs=1e-9)
+    assert abs(mn5_x - mn1_x) == pytest.approx(0.5, abs=1e-9)
 
 
 def test_mn1_at_the_centre_of_the_units():
     row = read_table(DRAWN, "units")[0]
     middle = len(row) // 2
-    assert row[middle - 1:middle + 2] == ["1", "5", "1"]
+    assert row[middle - 2:middle + 2] == ["1", "5", "6", "1"]
 
 
 def test_rp_spread_through_rc():
