@@ -3,7 +3,7 @@
 # mirrors stand at its imaster edge and the comparator on them, next to
 # iout1. The reference lies over the DAC, turned upside down so that its
 # ports face down into a strap channel on metal 4, and the start-up sits
-# beside it. Supplies and pd leave on the left edge, the outputs on the
+# beside it. Supplies, pd and ptat leave on the left edge, the outputs on the
 # right and the comparator's controls on the top.
 set dac_origin {2.5 13.95}
 set mirrors_origin {425.525 0.125}
@@ -13,11 +13,13 @@ set startup_origin {379.125 86.125}
 set macro_width 481.55
 set macro_height 123.75
 
-# channel straps, bottom up: centre and width
+# channel straps, bottom up: centre and width. ptat shares vbp's height
+# left of the reference's vbp port.
 set strap_table {
     vbs 80.2 0.4
     vbn 81.0 0.4
     vbp 81.8 0.4
+    ptat 81.8 0.4
     pd  82.6 0.4
     vss 83.7 1.0
     vdd 85.0 1.0
@@ -25,7 +27,7 @@ set strap_table {
 
 # block ports in macro coordinates
 set core_port_y 86.3
-array set core_port_x {vss 90.125 vdd 130.125 vbn 140.125 vbp 240.125 vbs 275.125 pd 244.125}
+array set core_port_x {vss 90.125 vdd 135.125 vbn 145.125 vbp 245.125 vbs 280.125 pd 249.125 ptat 235.535}
 array set startup_port_y {vbn 87.375 vss 94.125 pd 102.125 vbp 112.475 vdd 112.975}
 array set startup_riser_x {vss 379.425 vbn 380.325 pd 381.225 vbp 382.125 vdd 383.025}
 
@@ -96,10 +98,10 @@ place bias_core v $core_origin xcore
 place startup {} $startup_origin xstart
 
 # CHANNEL STRAPS
-# Every strap runs from the macro's left edge, where vdd, vss and pd are
-# pins, to its last block.
-array set strap_end {vbs 365.0 vbn 381.0 vbp 453.5 pd 436.0 vss 461.0 vdd 459.5}
-array set strap_start {vbs 274.5 vbn 139.5 vbp 239.5 pd 0 vss 0 vdd 0}
+# Every strap runs from the macro's left edge, where vdd, vss, pd and ptat
+# are pins, to its last block.
+array set strap_end {vbs 365.0 vbn 381.0 vbp 453.5 ptat 236.0 pd 436.0 vss 461.0 vdd 459.5}
+array set strap_start {vbs 279.5 vbn 144.5 vbp 244.5 ptat 0 pd 0 vss 0 vdd 0}
 foreach {net y width} $strap_table {
     set half [expr {$width / 2.0}]
     rect m4 $strap_start($net) [expr {$y - $half}] $strap_end($net) [expr {$y + $half}]
@@ -111,7 +113,7 @@ foreach net {vbs vbn vbp} {
 }
 
 # REFERENCE
-foreach net {vss vdd vbn vbp vbs pd} {
+foreach net {vss vdd vbn vbp vbs pd ptat} {
     drop $net $core_port_x($net) $core_port_y
 }
 
@@ -175,7 +177,7 @@ rect m1 440.0 46.9 450.0 47.7
 
 # PINS
 set right $macro_width
-foreach {name y index} {vdd 85.0 1 vss 83.7 2 pd 82.6 16} {
+foreach {name y index} {vdd 85.0 1 vss 83.7 2 pd 82.6 16 ptat 81.8 17} {
     pin $name m4 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}] $index
 }
 
