@@ -9,13 +9,13 @@ xcmp vdd vss vbp cmp_en cmp_rst iout1 cmp_out pd trim_cmp
 * WIRE LOADS
 * The straps between the blocks, from the macro's extraction less each
 * block's own (python3 -m snorra.wireloads on signoff extract of
-* signoff/snorra_macro.toml and of each block, 2026-12-26 07:12 UTC).
+* signoff/snorra_macro.toml and of each block, 2026-12-26 09:42 UTC).
 * Every bench of signoff/snorra.toml simulates the blocks' extractions, so
 * these carry the rest of the macro's wiring.
-cw_vbp vbp vss 47.0f
-cw_vbn vbn vss 39.1f
-cw_vbs vbs vss 21.5f
+cw_vbp vbp vss 46.0f
+cw_vbn vbn vss 42.0f
+cw_vbs vbs vss 20.8f
 cw_imaster imaster vss 3.1f
 cw_iout1 iout1 vss 1.9f
-cw_pd pd vss 90.0f
+cw_pd pd vss 101.9f
 .ends snorra
