@@ -203,7 +203,6 @@ proc gate_tab {name net} {
     set y [dev $name bar_y]
     rect metal1 [dev $name bar_x2] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
     stack $net $x $y
-    return $x
 }
 
 proc link {first second y} {
