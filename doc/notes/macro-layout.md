@@ -21,7 +21,7 @@ The macro is 481.55 by 123.75 um (59,592 um^2, against a budget of 60,000). Coor
 
 ## Straps
 
-The channel (y 80 to 85.5) holds one metal 4 strap for each shared net, from the bottom: vbs, vbn, vbp, pd, vss and vdd. Every block port reaches its strap on a metal 3 riser with a via at the crossing, so risers pass the other straps without touching them. vbs is the lowest strap and meets a riser that comes up through the DAC's dummy column from the right end of its vbs bus, so the DAC's gate node has 21.5 fF of strap.
+The channel (y 80 to 85.5) holds one metal 4 strap for each shared net, from the bottom: vbs, vbn, vbp, pd, vss and vdd. ptat has no room of its own there, so its strap shares vbp's height (y = 81.8 um). It runs from the left edge to the reference's ptat port at x = 235.5 um, and vbp's strap begins at x = 244.5 um, right of it. Every block port reaches its strap on a metal 3 riser with a via at the crossing, so risers pass the other straps without touching them. vbs is the lowest strap and meets a riser that comes up through the DAC's dummy column from the right end of its vbs bus, so the DAC's gate node has 20.8 fF of strap.
 
 The DAC's vdd strap on its left edge rises into the channel, and its vss rail reaches the channel on a riser along its left edge. The mirrors' substrate ring is tied to the comparator's ring, whose vss strip rises to the channel.
 
@@ -31,7 +31,7 @@ Every pin is on metal 3 or 4 at the macro's edge, with the schematic's name.
 
 | pin | edge | layer | position |
 |---|---|---|---|
-| vdd, vss, pd | left | metal 4 | y = 85.0, 83.7, 82.6 |
+| vdd, vss, pd, ptat | left | metal 4 | y = 85.0, 83.7, 82.6, 81.8 |
 | t0 to t4, th | bottom | metal 3 | x = 32.2 to 172.2 in steps of 28 |
 | iout1 to iout4 | right | metal 3 | y = 43.0, 41.0, 39.0, 37.0 |
 | cmp_out | right | metal 3 | y = 53.9 |
@@ -41,15 +41,19 @@ The four output lines leave the mirrors at a pitch of 0.5 um on metal 2. Each tu
 
 ## Results
 
-From `signoff run signoff/snorra_macro.toml --only drc,lvs,lef` and `signoff extract` on 2026-12-26 (07:12 UTC, after the slew assist's resizing):
+From `signoff run signoff/snorra_macro.toml` on 2026-12-26 (09:44 UTC, with the PTAT devices drawn in the reference) and `signoff extract` at 09:42 UTC:
 
 | item | result |
 |---|---|
-| drc | no violation (KLayout deck and Magic), 18 s |
-| lvs | 1026 devices and 16 ports match, 16 s |
-| lef | 16 pins, every piece of metal under a pin or an obstruction, 481.56 by 123.76 um |
-| extraction | 13.9 s (`signoff extract`) |
+| drc | no violation (KLayout deck and Magic), 17 s |
+| lvs | 1037 devices and 17 ports match, 15 s |
+| pex | 15 s |
+| lef | 17 pins, every piece of metal under a pin or an obstruction, 481.56 by 123.76 um |
+| macro_trim_tt | 0.53 % worst output error after the search at tt (at most 4) |
+| macro_area | 59,592 um^2 (at most 60,000) |
 | Magic script | about 40 s |
+
+The macro's size did not change. The pins of the reference moved 5 um to the right with its n-well, and its risers and the starts of the vbs, vbn and vbp straps moved with them.
 
 The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, which make writes), because those capacitors stand for the straps that the layout draws.
 
@@ -70,9 +74,11 @@ The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, 
 
 | net | estimate | extracted |
 |---|---|---|
-| vbp | 20 fF | 47.0 fF |
-| vbn | 10 fF | 39.1 fF |
-| vbs | 40 fF | 21.5 fF |
+| vbp | 20 fF | 46.0 fF |
+| vbn | 10 fF | 42.0 fF |
+| vbs | 40 fF | 20.8 fF |
 | imaster | 20 fF | 3.1 fF |
 | iout1 | none | 1.9 fF |
-| pd | none | 90.0 fF |
+| pd | none | 101.9 fF |
+
+pd gained 12 fF with the ptat strap, which runs 235 um beside it and couples to it by 23 fF. The wire-load script does not list ptat, so the top has no wire load on it. By the same subtraction its strap carries 40.0 fF. ptat is an input driven from outside the macro, and the decks drive it through 1 kOhm, so that load changes no figure.
