@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-NETS = ["vbp", "vbn", "vbs", "imaster", "iout1", "pd"]
+NETS = ["vbp", "vbn", "vbs", "imaster", "iout1", "pd", "ptat"]
 BLOCKS = {"xcore": "bias_core", "xstart": "startup", "xdac": "trim_dac", "xmir": "out_mirrors", "xcmp": "trim_cmp"}
 VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}

@@ -18,4 +18,5 @@ cw_vbs vbs vss 20.8f
 cw_imaster imaster vss 3.1f
 cw_iout1 iout1 vss 1.9f
 cw_pd pd vss 101.9f
+cw_ptat ptat vss 40.0f
 .ends snorra

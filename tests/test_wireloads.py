@@ -22,6 +22,8 @@ def test_strap_is_the_macro_less_its_blocks():
     assert found["iout1"] == pytest.approx(2e-15)
     assert found["vbs"] == pytest.approx(15e-15)
     assert found["imaster"] == pytest.approx(5e-15)
+    # ptat: 4 fF to pd and 2.5 fF to vss in the macro, 1.5 fF in the core
+    assert found["ptat"] == pytest.approx(5e-15)
 
 
 def test_unlabelled_net_fails(tmp_path):

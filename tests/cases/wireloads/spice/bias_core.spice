@@ -1,2 +1,2 @@
-.subckt bias_core vdd vss vbp vbn vbs pd
+.subckt bias_core vdd vss vbp vbn vbs pd ptat
 .ends bias_core
