@@ -361,6 +361,7 @@ off it and reaches only the pins.
 | vdd | left | metal 4 | y = 85.0 |
 | vss | left | metal 4 | y = 83.7 |
 | pd | left | metal 4 | y = 82.6 |
+| ptat | left | metal 4 | y = 81.8 |
 | t0 to t4, th | bottom | metal 3 | x = 32.2, 60.2, 88.2, 116.2, 144.2, 172.2 |
 | iout1 to iout4 | right | metal 3 | y = 43.0, 41.0, 39.0, 37.0 |
 | cmp_out | right | metal 3 | y = 53.9 |
@@ -370,18 +371,18 @@ off it and reaches only the pins.
 |---|---|---|
 | trim_dac | 13 by 13 unit cells (11 by 11 core, ring of dummies), bits and base point-symmetric about the centre, switch row under the array | 369 by 79.4 um |
 | out_mirrors | two interdigitated rows of bottoms and tops, each branch common-centroid, a dummy at each end | 112.1 by 47.2 um |
-| bias_core | MN1, MN2 and MN5 as one array of 19 units with MN1 and MN5 at its centre, MP1 and MP2 ABBA, R_P's 31 segments spread through R_C's 420 in one row, the MIM over the resistors | 378.0 by 37.8 um |
+| bias_core | MN1, MN2, MN5 and MN6 as one array of 20 units with MN1, MN5 and MN6 at its centre, MP1 and MP2 ABBA, R_P's 31 segments spread through R_C's 420 in one row, the MIM over the resistors | 378.0 by 37.8 um |
 | startup | leaker, copy, sink and threshold in one band, the latch and pd logic beside it | 41.3 by 28.3 um |
 | trim_cmp | switches and both inverters in two rows, the input kept away from the output metal | 31.1 by 18.7 um |
 
 The reference lies upside down over the DAC, with the start-up beside it,
-and a channel of metal 4 straps between them carries vbs, vbn, vbp, pd and
-the supplies. The mirrors stand at the DAC's imaster end, and the
+and a channel of metal 4 straps between them carries vbs, vbn, vbp, pd, ptat
+and the supplies. The mirrors stand at the DAC's imaster end, and the
 comparator stands on the mirrors next to iout1. The straps' capacitance, from
 the macro's extraction less each block's own (`python3 -m snorra.wireloads`
-on the extractions of 2026-12-26, 07:12 UTC), is in the top netlist:
-vbp 47.0 fF, vbn 39.1 fF, vbs 21.5 fF, imaster 3.1 fF, iout1 1.9 fF and pd
-90.0 fF.
+on the extractions of 2026-12-26, 09:42 UTC), is in the top netlist:
+vbp 46.0 fF, vbn 42.0 fF, vbs 20.8 fF, imaster 3.1 fF, iout1 1.9 fF, pd
+101.9 fF and ptat 40.0 fF.
 
 ![macro](snorra.png)
 

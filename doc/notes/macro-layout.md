@@ -80,5 +80,6 @@ The macro's LVS reads the top without its wire loads (`build/lvs/snorra.spice`, 
 | imaster | 20 fF | 3.1 fF |
 | iout1 | none | 1.9 fF |
 | pd | none | 101.9 fF |
+| ptat | none | 40.0 fF |
 
-pd gained 12 fF with the ptat strap, which runs 235 um beside it and couples to it by 23 fF. The wire-load script does not list ptat, so the top has no wire load on it. By the same subtraction its strap carries 40.0 fF. ptat is an input driven from outside the macro, and the decks drive it through 1 kOhm, so that load changes no figure.
+pd gained 12 fF with the ptat strap, which runs 235 um beside it and couples to it by 23 fF. ptat's own strap carries 40.0 fF. ptat is an input driven from outside the macro, and the decks drive it through 1 kOhm, so that load sets only the edge of a mode change.
