@@ -402,6 +402,14 @@ is_sigma, our own stretch row on the spread of the summed reference current
 before trim, reads 1.9 % against 1 % in the results run. It gates nothing,
 because the trim absorbs the spread (trim_accuracy above).
 
+ptat_match, our own row on the same spread with ptat high, reads 3.84 %
+against 3.5 % in the results run. PTAT I_S is two half copies of I_P, each
+with its own offset against MN1, and MN1's offset moves both. Growing MN1,
+MN5 and MN6 meets the row on the schematic, but it costs the reference 60 um
+of width and slows start-up at ss_cold, so it is not built (note on the PTAT
+spread). Three times the measured sigma still keeps a part at ss with res low
+under the search's code-0 check (12.1 % of room in the PTAT crossings run).
+
 The trim bench's sweep steps each code for 40 us, and with the extracted DAC
 and mirrors it read up to 0.16 % low (0.04 % at code 15) against a DC sweep
 on 2026-12-25, so out_err_pct carries that bias. It stands in
