@@ -29,3 +29,21 @@ A second `.ci/run` of a fresh clone of main at df4b53d (2026-12-26, 08:04 to
 changes) took 1467 s of wall time and 168 min of user CPU time, with the same
 verdicts, so the time varies by some 20 % from run to run on this machine.
 
+
+## With the PTAT rows
+
+The PTAT mode added ten own rows, a mode deck, one fault and the ptat runs
+of the drift, line, idd, startup, pd, trim, model and mismatch benches: 22
+corner runs, 40 mismatch samples and three fault reruns of drift. The
+`.ci/run` of a fresh clone of main at c057a1d (2026-12-26, 12:04 to 12:40
+UTC) took 2169 s of wall time and 242 min of user CPU time, against 1363 s
+and 157 min at ae0bc62. `signoff run signoff/snorra.toml` alone spent
+1802 s in its rows and 320 s in its faults. The run stays inside 45 minutes
+with some 9 minutes to spare.
+
+We first raised ngspice's itl1 from 500 to 2000, because the drift deck's
+operating points fell back to gmin stepping on the schematic once MN4's drain
+sat behind its mode switch. With every block extracted it gained nothing
+there (287 s of CPU at tt against 273 s), and it nearly doubled the
+compliance deck (317 s against 183 s at tt, both with `signoff sim` alone on
+the machine, 2026-12-26 11:55 UTC), so itl1 stays at 500.
