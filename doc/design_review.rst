@@ -365,3 +365,117 @@ in the README.
      - ``.ci/run``'s printed times, recorded in the README (1231 s of wall
        time with every block drawn); the per-block rows ``core_pm``,
        ``startup_ramp10`` and ``cmp_resolution``
+
+Findings 35 to 46 came from a review of the plan for the PTAT output mode, by
+reading the landed netlists and a probe of the core's currents at five
+corners and three temperatures. The rows named under "Covered by" were run in
+the ``.ci/run`` named in the README (main at c057a1d, 2026-12-26, 12:04 UTC),
+with the reference's PTAT devices drawn and every block extracted. Every row
+named was met except ptat_match, which stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - PTAT trim range at ss with res low, 27 C. I_S is 127.4 nA, so 100 nA
+       needs code 3.8. PTAT I_S is two half copies of I_P, each with its own
+       mismatch against MN1, so its sigma is about 3 to 3.4 %, and a
+       +3 sigma part reaches the code-0 check's 142.5 nA. The crossings
+       target trimmed at each crossing's own temperature and never saw the
+       edge.
+     - serious
+     - The mismatch bench runs with ptat high, I_S counted as MN5c plus
+       MN6c, and holds its sigma within 3.5 %. The crossings target trims
+       in PTAT mode at 27 C and records the codes and the margin.
+     - ``ptat_match`` (3.84 %, missed, in ``signoff/pending`` after four
+       recorded attempts, note on the PTAT spread); the PTAT crossings run
+       (schematic), recorded in the crossings note
+   * - 36
+     - Binding rows in PTAT mode. At 70 C the trimmed PTAT output is about
+       11 % over its 27 C value, outside the drift row, and its supply
+       current is over the 500 nA stretch row. A part strapped high powers
+       up in PTAT mode every time, yet start-up and wake-up were judged with
+       ptat low only.
+     - serious
+     - The datasheet's modes table: the specification's rows judge flat
+       mode, and PTAT mode has its own rows, start-up and wake-up included.
+     - the modes table in the datasheet; ``ptat_startup``, ``ptat_wake``,
+       ``ptat_tracking``, ``ptat_idd``
+   * - 37
+     - Supply current in PTAT mode. I_C always came from vdd, so the rise is
+       MN6's 52 nA plus the DAC's share of the larger I_S, not I_C.
+     - minor
+     - Budget corrected. Turning the CTAT branch off in PTAT mode is named
+       as the way to save some 57 nA.
+     - ``ptat_idd`` (520 nA at tt)
+   * - 38
+     - Mode change speed. vbs (about 50 pF over 3 uS) has a time constant
+       near 15 us, so 1 % takes tens of microseconds, not a few.
+     - minor
+     - Statement corrected, with a goal of 50 us.
+     - ``mode_switch_time`` (27.7 us at tt, 42.8 us at ff_hot)
+   * - 39
+     - mode_switch peak on a falling step. PTAT to flat at ff_hot reads
+       132.0 / 111.4 = 1.19 with no overshoot, because the peak is the old
+       level.
+     - minor
+     - The peak is taken over the larger of the two settled values.
+     - ``mode_switch_peak`` (1.003 at worst); the mode deck's test
+   * - 40
+     - One code for one mode. A part trimmed in flat mode reads 4.4 % (tt)
+       to 7.6 % (ff) high when switched to PTAT.
+     - minor
+     - The tester procedure trims in the mode that the product ties ptat
+       to, and the datasheet says so.
+     - the datasheet's tester procedure, with a flat-trimmed part 5.0 %
+       (tt), 3.3 % (ss_cold) and 6.7 % (ff_hot) high in PTAT mode in the
+       plots bench runs (schematic) named under its curves
+   * - 41
+     - A PTAT compliance row would judge only the mirrors, which the
+       compliance row already judges.
+     - minor
+     - No such row.
+     - ``compliance``
+   * - 42
+     - Switches onto vbs. vbs sits near 0.64 V at ss_cold, where a pfet
+       switch has too little V_SG to conduct.
+     - minor
+     - The switch on the vbs side (xms4v) is an nfet. MN6 needs none, because
+       its cascode's gate is its switch.
+     - ``ptat_trim`` (0.30 %) and ``ptat_tracking`` (2.82 %) at ss_cold
+   * - 43
+     - The planted fault as a gate swap. With an nfet and a pfet of the
+       steering pair on one gate net, swapping their gates changes nothing.
+     - minor
+     - The fault drives MN4's vbs-side switch from the wrong phase (ptat in
+       place of ptat_on_b), so flat mode loses its CTAT share.
+     - the fault ``ptat_wrong_phase``, caught by ``drift`` at tt and ss_cold
+       (11.0 and 11.2 %); at ff_hot it reads 3.6 %, inside the limit
+   * - 44
+     - The new port changes every positional instance of ``snorra`` and the
+       context lines of the patches that touch the top.
+     - minor
+     - Every deck and script instance carries ptat last, and the DAC
+       bit-swap patch was written again against the new top.
+     - every deck's run in CI; the fault ``dac_bits_swapped``
+   * - 45
+     - I_S in the mismatch bench counted MN4, which carries nothing into vbs
+       with ptat high.
+     - minor
+     - I_S is read through MN4's vbs-side switch, MN5c, MN6c and the slew
+       assist, which serves both modes.
+     - ``ptat_match`` and ``is_sigma``
+   * - 46
+     - MN6c's gate in flat mode. With its channel inverted it adds about
+       33 fF to d3, which start-up charges at 8 nA.
+     - minor
+     - MN6c's gate is the switch: in flat mode it sits at vss, so d3 sees
+       only the pass pfet's junction. In PTAT mode the gate joins d3.
+     - ``startup_time`` (131.2 us at ss_cold, 130.6 us before the mode),
+       ``ptat_startup`` (131.3 us at ss_cold)
