@@ -362,8 +362,9 @@ in the README.
      - One pd deck and one dip deck (four dips in turn) per corner, the
        re-arm margin over mismatch on a shortened start-up run, and CI's
        CPU time printed beside its wall time.
-     - ``.ci/run``'s printed times, recorded in the README (1231 s of wall
-       time with every block drawn); the per-block rows ``core_pm``,
+     - ``.ci/run``'s printed times, recorded in the CI time note (1231 s of
+       wall time with every block drawn, 2169 s with the PTAT rows); the
+       per-block rows ``core_pm``,
        ``startup_ramp10`` and ``cmp_resolution``
 
 Findings 35 to 46 came from a review of the plan for the PTAT output mode, by
