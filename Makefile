@@ -56,7 +56,7 @@ doc/%.png: build/gds/%.gds layout/render.py
 
 # DATASHEET PLOTS
 # No row reads the plots bench, so signoff run leaves it out of CI. Each
-# corner is one signoff sim run of 4 to 12 minutes, two at a time. The fit
+# corner is one signoff sim run of 6 to 14 minutes, two at a time. The fit
 # plots come from the model bench at tt.
 PLOT_CORNERS := tt ss_cold ff_hot
 
