@@ -457,7 +457,10 @@ named was met except ptat_match, which stands in ``signoff/pending``.
      - The fault drives MN4's vbs-side switch from the wrong phase (ptat in
        place of ptat_on_b), so flat mode loses its CTAT share.
      - the fault ``ptat_wrong_phase``, caught by ``drift`` at tt and ss_cold
-       (11.0 and 11.2 %); at ff_hot it reads 3.6 %, inside the limit
+       (11.0 and 11.2 %); at ff_hot it reads 3.6 %, inside the limit,
+       because the halved I_S falls under the slew assist's threshold copy
+       and MNB stays on (ak 0.22 to 0.38 V from 70 to 0 C, an operating
+       point of the fault's extracted deck outside CI)
    * - 44
      - The new port changes every positional instance of ``snorra`` and the
        context lines of the patches that touch the top.

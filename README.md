@@ -90,7 +90,9 @@ time) on 8 cores. Every row of the specification and every other own row
 was met, and all six planted faults were caught: startup_stuck by
 startup_leak, dac_bits_swapped by model, search_wrong_bit by logic_bench,
 startup_no_rearm by dip_recovery, ptat_wrong_phase by drift (11.0 % at tt
-and 11.2 % at ss_cold, though only 3.6 % at ff_hot), and the DAC's dropped
+and 11.2 % at ss_cold, though only 3.6 % at ff_hot, where the halved I_S
+falls under the slew assist's threshold copy and MNB stays on, carrying part
+of I_S), and the DAC's dropped
 via by lvs
 in `signoff/trim_dac.toml`. The start-up and PTAT faults are planted in the
 schematic and the layout script alike, so they reach the drawn block. The
