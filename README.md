@@ -92,12 +92,10 @@ startup_leak, dac_bits_swapped by model, search_wrong_bit by logic_bench,
 startup_no_rearm by dip_recovery, ptat_wrong_phase by drift (11.0 % at tt
 and 11.2 % at ss_cold, though only 3.6 % at ff_hot, where the halved I_S
 falls under the slew assist's threshold copy and MNB stays on, carrying part
-of I_S), and the DAC's dropped
-via by lvs
-in `signoff/trim_dac.toml`. The start-up and PTAT faults are planted in the
-schematic and the layout script alike, so they reach the drawn block. The
-other rows missed are our own stretch row is_sigma (2.08 % against 1 %),
-which gates nothing. In the whole-macro rows every block was extracted
+of I_S), and the DAC's dropped via by lvs in `signoff/trim_dac.toml`. The
+start-up and PTAT faults are planted in the schematic and the layout script
+alike, so they reach the drawn block. The only other row missed is our own
+stretch row is_sigma (2.08 % against 1 %), which gates nothing. In the whole-macro rows every block was extracted
 layout (capacitance only), joined by the straps' loads from the macro's
 extraction, and the search was also run once on the whole macro extracted
 as one (macro_trim_tt). A status of "met on the schematic" marks the
