@@ -95,10 +95,10 @@ falls under the slew assist's threshold copy and MNB stays on, carrying part
 of I_S), and the DAC's dropped via by lvs in `signoff/trim_dac.toml`. The
 start-up and PTAT faults are planted in the schematic and the layout script
 alike, so they reach the drawn block. The only other row missed is our own
-stretch row is_sigma (2.08 % against 1 %), which gates nothing. In the whole-macro rows every block was extracted
-layout (capacitance only), joined by the straps' loads from the macro's
-extraction, and the search was also run once on the whole macro extracted
-as one (macro_trim_tt). A status of "met on the schematic" marks the
+stretch row is_sigma (2.08 % against 1 %), which gates nothing. In the
+whole-macro rows every block was extracted layout (capacitance only), joined
+by the straps' loads from the macro's extraction, and the search was also
+run once on the whole macro extracted as one (macro_trim_tt). A status of "met on the schematic" marks the
 benches that drive the macro through kit buffers, which are simulated from
 the kit's netlist.
 
