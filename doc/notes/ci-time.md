@@ -47,3 +47,7 @@ sat behind its mode switch. With every block extracted it gained nothing
 there (287 s of CPU at tt against 273 s), and it nearly doubled the
 compliance deck (317 s against 183 s at tt, both with `signoff sim` alone on
 the machine, 2026-12-26 11:55 UTC), so itl1 stays at 500.
+
+A second `.ci/run` of a fresh clone of main at ca6d8d8 (2026-12-26, 12:45 to
+13:20 UTC, the same circuit and configuration with later documents) took
+2073 s of wall time and 233 min of user CPU time, with the same verdicts.
