@@ -28,6 +28,15 @@ def finite_number(name, value):
     return number
 
 
+def ptat_level(environment):
+    """The ptat pin's level asked for with --at ptat=0 or 1 (0, flat mode, when not asked)."""
+    text = environment.get("SIGNOFF_PTAT", "0")
+    level = finite_number("SIGNOFF_PTAT", text)
+    if level not in (0, 1):
+        raise MeasureError(f"ptat must be 0 or 1, not {text}")
+    return int(level)
+
+
 def read_measures(text, names):
     """Values of the named measures from an ngspice log, which must hold each exactly once as a number."""
     found = {}

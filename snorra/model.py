@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import fits
-from .measure import CODES, TARGET_NA, MeasureError, best_code, code_staircase, command_bench, finite_number, read_measures
-from .trim import ptat_level
+from .measure import (CODES, TARGET_NA, MeasureError, best_code, code_staircase, command_bench, finite_number, ptat_level,
+                      read_measures)
 
 ROOT = Path.cwd()
 MODEL = Path("rtl/snorra_model.sv")

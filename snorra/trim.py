@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import (CODES, MeasureError, code_from_levels, code_staircase, command_bench, finite_number, read_measures,
-                      trim_figures)
+from .measure import (CODES, MeasureError, code_from_levels, code_staircase, command_bench, finite_number, ptat_level,
+                      read_measures, trim_figures)
 
 ROOT = Path.cwd()
 VVP = Path("build/rtl/trim_cosim.vvp")
@@ -47,15 +47,6 @@ def pd_pulse(environment):
     if not 0 < rise < fall < SAMPLE_CODE:
         raise MeasureError(f"the pd pulse must rise after 0 and fall after it rises and before {SAMPLE_CODE * 1e6:g} us")
     return rise, fall
-
-
-def ptat_level(environment):
-    """The ptat pin's level asked for with --at ptat=0 or 1 (0, flat mode, when not asked)."""
-    text = environment.get("SIGNOFF_PTAT", "0")
-    level = finite_number("SIGNOFF_PTAT", text)
-    if level not in (0, 1):
-        raise MeasureError(f"ptat must be 0 or 1, not {text}")
-    return int(level)
 
 
 def top_include(netlist):
