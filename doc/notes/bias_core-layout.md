@@ -57,6 +57,6 @@ From `signoff run signoff/bias_core.toml` on 2026-12-26 (09:39 UTC), on the extr
 | pex | 1035 fF of wiring, 3 s |
 | core_pm at tt, ss_cold, ff_hot | 81.9, 83.0 and 80.5 deg (at least 45) |
 
-The schematic without its wire-load estimates gives 83.2, 84.0 and 82.1 deg (`signoff sim signoff/bias_core.toml loop --schematic` at each corner). The CTAT loop's unity-gain frequency at tt falls from 145 kHz to 121 kHz, mostly from the 37 fF of wiring on d3 against the 5 fF that the schematic estimated. d3's track now reaches xmp6s in the lower PMOS row. The largest wiring loads are vbp (147 fF), g2 (88 fF) and vbn (70 fF), all gate nets of the beta multiplier that carry between 0.8 and 3 pF of gate. The slew-assist nodes carry 15 fF (ak), 20 fF (au) and 7 fF (at). Their effect on the wake-up time is in [Reference wiring and the wake-up time](bias_core-wake-wiring.md), and the sizes of the assist in [bias_core: slew assist sized for the wake-up time](bias_core-wake-slew.md). Of the mode nets, d6 carries 44 fF along its 250 um track, ptat_on_b 21 fF, ptat 17 fF, g6 14 fF and m4 13 fF. ak couples to ptat by 1.3 fF and to ptat_on_b by 0.4 fF.
+The schematic without its wire-load estimates, PTAT devices included, gives 83.2, 84.0 and 82.1 deg (`signoff sim signoff/bias_core.toml loop --schematic` at each corner, 2026-12-26 13:26 UTC). The CTAT loop's unity-gain frequency at tt falls from 145 kHz to 121 kHz, mostly from the 37 fF of wiring on d3 against the 5 fF that the schematic estimated. d3's track now reaches xmp6s in the lower PMOS row. The largest wiring loads are vbp (147 fF), g2 (88 fF) and vbn (70 fF), all gate nets of the beta multiplier that carry between 0.8 and 3 pF of gate. The slew-assist nodes carry 15 fF (ak), 20 fF (au) and 7 fF (at). Their effect on the wake-up time is in [Reference wiring and the wake-up time](bias_core-wake-wiring.md), and the sizes of the assist in [bias_core: slew assist sized for the wake-up time](bias_core-wake-slew.md). Of the mode nets, d6 carries 44 fF along its 250 um track, ptat_on_b 21 fF, ptat 17 fF, g6 14 fF and m4 13 fF. ak couples to ptat by 1.3 fF and to ptat_on_b by 0.4 fF.
 
 The drawn modes give the schematic's figures. With the reference drawn and extracted, the drift deck trims to code 15 and reads 0.21 % in flat mode (0.19 % on the schematic), and with ptat high it trims to code 13 and the outputs rise 11.0 % from 27 to 70 C, as on the schematic. Both come from `signoff sim signoff/snorra.toml drift --corner tt --samples 0`, the second with `--at ptat=1`, on 2026-12-26 (09:53 and 09:49 UTC).
